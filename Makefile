@@ -2,12 +2,14 @@
 
 NGSPICE ?= ngspice
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD   := build/rtl
 SOURCES := rtl/leywake_sequencer_cosim.v rtl/leywake_sequencer.sv
 LIBRARY := $(BUILD)/leywake_sequencer_cosim.so
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/leywake_*.py))
 
-.PHONY: all typical test pytest signoff clean
+.PHONY: all typical test pytest layout rules pictures signoff clean
 
 all: $(LIBRARY)
 
@@ -23,12 +25,27 @@ typical: $(LIBRARY)
 	signoff sim signoff/leywake.toml wake --corner tt
 	signoff sim signoff/leywake.toml burst --corner tt
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: $(LIBRARY)
+# drawn blocks, one script each
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
+
+# the project's own measure of LU.b and the wide-metal spacing rules
+rules: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(LAYOUTS)
+
+# pictures of the drawn blocks for the documents
+pictures: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) layout/pictures.py $(LAYOUTS)
+
+signoff: $(LIBRARY) $(LAYOUTS)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -23,13 +23,13 @@ xalv AVDD DVDD AVSS alive_hv ALIVE leywake_shifter_down
 
 * reference loop
 xcore  AVDD AVSS vbg g n1 n2 short0 short1 short2 short3 leywake_core
-xamp   AVDD AVSS en_hv enb_hv pb n1 n2 vbg kickb leywake_amp
-xbias  AVDD AVSS en_hv enb_hv g pb kickb leywake_bias
-xstart AVDD AVSS en_hv enb_hv pb kickb alive_hv leywake_startup
+xamp   AVDD AVSS en_hv enb_hv pb n1 n2 o1 vbg leywake_amp
+xbias  AVDD AVSS en_hv enb_hv g pb leywake_bias
+xstart AVDD AVSS en_hv enb_hv pb g o1 vbg n1 n2 alive_hv leywake_startup
 
 * buffer, boost and decoupling
 xbuf   AVDD AVSS en_hv enb_hv boost_hv boostb_hv pb vbg g VREF VREF leywake_buffer
-xboost AVDD AVSS boost_hv boostb_hv pb g VREF leywake_boost
+xboost AVDD AVSS boost_hv g VREF leywake_boost
 xdecap VREF AVSS leywake_decap
 
 * estimated wire loads

@@ -1,5 +1,5 @@
 * Bias current from vbg over rppd
-.subckt leywake_bias AVDD AVSS en enb g pb kickb
+.subckt leywake_bias AVDD AVSS en enb g pb
 
 * Set pb with a PMOS diode, 6 uA
 xmpd pb pb AVDD AVDD sg13_hv_pmos w=6u l=4u ng=2 ad=2.4p as=2.4p pd=13.6u ps=13.6u
@@ -26,16 +26,7 @@ xrb_15 rb_14 rb_15 AVSS rppd w=0.5u l=24u
 xrb_16 rb_15 rs AVSS rppd w=0.5u l=24u
 xmen rs en AVSS AVSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
 
-* Hold pb at AVDD while en is low
+* Hold pb at AVDD and g at AVSS while en is low
 xmoff pb en AVDD AVDD sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
-
-* Kick g through 500 kOhm
-* The current turns Mf on and lifts vbg through Mr. It is kept small, because
-* it flows into vbg and vbg drops by its share when done removes it.
-xmk1 k1 enb AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-xmk2 k2 kickb k1 AVDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
-xrk_1 k2 rk_1 AVSS rppd w=0.5u l=240u
-xrk_2 rk_1 rk_2 AVSS rppd w=0.5u l=240u
-xrk_3 rk_2 rk_3 AVSS rppd w=0.5u l=240u
-xrk_4 rk_3 g AVSS rppd w=0.5u l=240u
+xmgoff g enb AVSS AVSS sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
 .ends leywake_bias

@@ -17,10 +17,12 @@ xsm1 x1 boost x x sg13_hv_pmos w=10u l=0.5u ng=2 ad=2p as=4p pd=10.8u ps=21.6u
 * follow g with ten fingers of Mr at Mr's density
 xm1 x1 g vref_sense AVSS sg13_hv_nmos w=40u l=1u ng=10 ad=8p as=9.6p pd=44u ps=52.8u
 
-* load x with 9.2 kOhm and 9.6 pF for a crossover near 3.5 MHz on 100 pF
-xrx x c AVSS rppd w=1u l=35u
-xcx1 c AVSS cap_cmim w=56.5u l=56.5u
-xcx2 c AVSS cap_cmim w=56.5u l=56.5u
+* load x with 9.6 pF and 9.2 kOhm for a crossover near 3.5 MHz on 100 pF
+* The resistor sits at the ground end, so that it carries no DC voltage and
+* c is never a node that only a resistor holds.
+xcx1 x c cap_cmim w=56.5u l=56.5u
+xcx2 x c cap_cmim w=56.5u l=56.5u
+xrx c AVSS AVSS rppd w=1u l=35u
 
 * shift x down about 1.1 V with a long follower on 2.5 uA
 xms AVDD x y AVSS sg13_hv_nmos w=0.5u l=2u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u

@@ -1,7 +1,7 @@
 * Leywake whole-circuit harness
 
-* pin settings: boost 12 cycles, ready 30 cycles, trim 1000
-.param bc0=0 bc1=0 bc2=1 bc3=1
+* pin settings: boost 8 cycles, ready 30 cycles, trim 1000
+.param bc0=0 bc1=0 bc2=0 bc3=1
 .param rc0=0 rc1=1 rc2=1 rc3=1 rc4=1 rc5=0
 .param tr0=0 tr1=0 tr2=0 tr3=1
 .param clk_start=0 clk_pulses=1e9 avdd_start=1u avdd_ramp=4u

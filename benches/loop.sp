@@ -26,11 +26,11 @@ xtr1 DVDD AVDD 0 TRIM1 trim1_hv short1 leywake_shifter_up
 xtr2 DVDD AVDD 0 TRIM2 trim2_hv short2 leywake_shifter_up
 xtr3 DVDD AVDD 0 TRIM3 trim3_hv short3 leywake_shifter_up
 xcore  AVDD 0 vbg g n1 n2 short0 short1 short2 short3 leywake_core
-xamp   AVDD 0 en_hv enb_hv pb n1 n2 vbg_amp kickb leywake_amp
-xbias  AVDD 0 en_hv enb_hv g pb kickb leywake_bias
-xstart AVDD 0 en_hv enb_hv pb kickb alive_hv leywake_startup
+xamp   AVDD 0 en_hv enb_hv pb n1 n2 o1 vbg_amp leywake_amp
+xbias  AVDD 0 en_hv enb_hv g pb leywake_bias
+xstart AVDD 0 en_hv enb_hv pb g o1 vbg n1 n2 alive_hv leywake_startup
 xbuf   AVDD 0 en_hv enb_hv boost_hv boostb_hv pb vbg g vref_sense VREF leywake_buffer
-xboost AVDD 0 boost_hv boostb_hv pb g VREF leywake_boost
+xboost AVDD 0 boost_hv g VREF leywake_boost
 xdecap VREF 0 leywake_decap
 cw_vbg  vbg  0 20f
 cw_g    g    0 20f
@@ -51,12 +51,17 @@ rsamp samp_src samp 1k
 xcdac VREF 0 top samp bits bits bits bits bits bits bits bits bits bits cdac
 rtop top 0 1k
 
-* Allow Newton iteration many steps, as the static benches do.
-.option itl1=3000 itl2=3000
+* start the CDAC's switches where the load puts them
+.nodeset v(xcdac.p0)={1.2*load} v(xcdac.n0)={1.2-1.2*load} v(xcdac.p1)={1.2*load} v(xcdac.n1)={1.2-1.2*load} v(xcdac.p2)={1.2*load} v(xcdac.n2)={1.2-1.2*load} v(xcdac.p3)={1.2*load} v(xcdac.n3)={1.2-1.2*load} v(xcdac.p4)={1.2*load} v(xcdac.n4)={1.2-1.2*load} v(xcdac.p5)={1.2*load} v(xcdac.n5)={1.2-1.2*load} v(xcdac.p6)={1.2*load} v(xcdac.n6)={1.2-1.2*load} v(xcdac.p7)={1.2*load} v(xcdac.n7)={1.2-1.2*load} v(xcdac.p8)={1.2*load} v(xcdac.n8)={1.2-1.2*load} v(xcdac.p9)={1.2*load} v(xcdac.n9)={1.2-1.2*load}
+
+* start the operating point in the live state, as the static benches do
+.option rshunt=1e12
+.nodeset v(xcore.c1)=1.2 v(xcore.c2)=1.2 v(xcore.vb)=1.04 v(xcore.e)=0.33 v(xcore.e2)=0.37
 .nodeset v(vbg)=1.2 v(vbg_amp)=1.2 v(g)=2.2 v(pb)={vdd-1.2} v(VREF)=1.2 v(vref_sense)=1.2
-.nodeset v(kickb)={vdd} v(alive_hv)={vdd} v(en_hv)={vdd} v(enb_hv)=0
+.nodeset v(xstart.kickb)={vdd} v(alive_hv)={vdd} v(en_hv)={vdd} v(enb_hv)=0
 .nodeset v(boost_hv)=0 v(boostb_hv)={vdd}
 .nodeset v(xstart.done)={vdd} v(xstart.doneb)=0 v(xstart.u)={vdd} v(xstart.ub)=0
+.nodeset v(xstart.hs)=0 v(xstart.k1)={vdd} v(xstart.kick)=0 v(xstart.kx)=0 v(xstart.ky)=0 v(xstart.oc)={vdd} v(xstart.oc1)={vdd} v(xstart.q1)=0 v(xstart.q2)=0 v(xstart.ramp)=0 v(xstart.rck_3)=0 v(xstart.sn)=0 v(xstart.sp)={vdd} v(xstart.steady)={vdd} v(xstart.stop)=0 v(xstart.stopb)={vdd} v(xstart.sx)=0 v(xstart.v1)={vdd} v(xstart.v2)={vdd}
 
 .control
 let margins_core = vector(2)

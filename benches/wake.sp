@@ -7,16 +7,16 @@ Leywake wake-up from all nodes at zero
 .include harness.sp
 .include cdac_idle.sp
 
-* EN rises once both supplies are up
-ven en_src 0 PWL(0 0 6u 0 6.005u {dvdd})
+* EN rises 7 us after the AVDD ramp, once every node has settled
+ven en_src 0 PWL(0 0 12u 0 12.005u {dvdd})
 ren en_src EN 1k
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 40u 0 5n uic
+tran 1n 46u 0 5n uic
 let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.e)
 let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
-wrdata wake.txt v(en) v(ready) v(boost) v(vref) vce1 vce2
+wrdata wake.txt v(en) v(ready) v(boost) v(vref) v(xdut.vbg) v(xdut.g) v(xdut.pb) v(xdut.o1) v(alive) vce1 vce2
 .endc
 .end
