@@ -28,7 +28,7 @@ xbias  AVDD AVSS en_hv enb_hv g pb leywake_bias
 xstart AVDD AVSS en_hv enb_hv pb g o1 vbg n1 n2 alive_hv leywake_startup
 
 * buffer, boost and decoupling
-xbuf   AVDD AVSS en_hv enb_hv boost_hv boostb_hv pb vbg g VREF VREF leywake_buffer
+xbuf   AVDD AVSS en_hv enb_hv boost_hv boostb_hv pb vbg g VREF VREF bx bx leywake_buffer
 xboost AVDD AVSS boost_hv g VREF leywake_boost
 xdecap VREF AVSS leywake_decap
 

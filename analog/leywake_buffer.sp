@@ -1,5 +1,5 @@
 * Level shift and FVF buffer
-.subckt leywake_buffer AVDD AVSS en enb boost boostb pb vbg g vref_sense VREF
+.subckt leywake_buffer AVDD AVSS en enb boost boostb pb vbg g vref_sense VREF x x_sense
 
 * mirror Ir from the bias, 5 uA
 xmpr g pb AVDD AVDD sg13_hv_pmos w=5u l=4u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
@@ -32,8 +32,9 @@ xmn1 y nb AVSS AVSS sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 
 * Move M2 from VREF to x while boost is high. Its loop through the level shift
 * then holds x at its operating point, so the buffer resumes without a slew.
+* The top level joins x_sense to x, and the loop bench breaks that loop there.
 xsd VREF boostb m2d AVSS sg13_hv_nmos w=10u l=0.5u ng=2 ad=2p as=4p pd=10.8u ps=21.6u
-xsx m2d boostb x AVDD sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
+xsx m2d boostb x_sense AVDD sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
 
 * shunt VREF, 50 uA at rest and over 400 uA when VREF rises
 xm2 m2d y AVSS AVSS sg13_hv_nmos w=10u l=0.5u ng=2 ad=2p as=4p pd=10.8u ps=21.6u

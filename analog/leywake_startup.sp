@@ -74,14 +74,14 @@ xrk_3 rk_2 rk_3 AVSS rppd w=0.5u l=240u
 xrk_4 rk_3 g AVSS rppd w=0.5u l=240u
 
 * Clamp o1 with a copy of M5 until the core answers
-* The 100 kOhm sink pulls o1 from AVDD within a few tens of ns, and the diode
+* The 33 kOhm sink pulls o1 from AVDD within a few tens of ns, and the diode
 * copy of M5 stops it where M5 carries about the sink current. o1 then tracks
-* AVDD, so M5 stays bounded whatever the corner.
+* AVDD, so M5 stays bounded whatever the corner. M5 must outrun M6 once the bias
+* is up, or vbg stalls near 1 V at slow_cold.
 xmcp o1 kick oc1 AVSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
 xmcq oc1 stopb oc AVSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
 xmcd oc oc AVDD AVDD sg13_hv_pmos w=5u l=4u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
-xrck_1 o1 rck_1 AVSS rppd w=0.5u l=96u
-xrck_2 rck_1 rck_2 AVSS rppd w=0.5u l=96u
+xrck_1 o1 rck_2 AVSS rppd w=0.5u l=64u
 xmcs rck_2 kick rck_3 AVSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 xmct rck_3 stopb AVSS AVSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 

@@ -5,12 +5,13 @@
 .param rc0=0 rc1=1 rc2=1 rc3=1 rc4=1 rc5=0
 .param tr0=0 tr1=0 tr2=0 tr3=1
 .param clk_start=0 clk_pulses=1e9 avdd_start=1u avdd_ramp=4u
+.param avdd_first={vdd} avdd_second={vdd} avdd_step_at=1
 
 * the idle CDAC's sample switch closes with the supplies, from zero
 .param idle_samp_start=0
 
 * supplies from zero: DVDD first, then AVDD
-vavdd AVDD 0 PWL(0 0 {avdd_start} 0 {avdd_start+avdd_ramp} {vdd})
+vavdd AVDD 0 PWL(0 0 {avdd_start} 0 {avdd_start+avdd_ramp} {avdd_first} {avdd_step_at} {avdd_first} {avdd_step_at+100n} {avdd_second})
 vdvdd DVDD 0 PWL(0 0 2u {dvdd})
 vlogic DVDDL 0 PWL(0 0 2u {dvdd})
 

@@ -131,6 +131,7 @@ def wake(table):
     t_ready = crossing(time, ready, high / 2, "rise", after=t_en)
     final = mean_over(time, vref, time[-1] - 1e-6, time[-1])
     figures = {
+        "vbg_at_en_v": value_at(time, column(table, "v(xdut.vbg)"), t_en),
         "vref_ready_v": value_at(time, vref, t_ready),
         "wakeup_us": (settled_at(time, vref, final, 1e-3, after=t_en) - t_en) * 1e6,
         "ready_us": (t_ready - t_en) * 1e6,
@@ -173,6 +174,34 @@ def burst(table, decisions, conversions):
     }
 
 
+def peaks(tables):
+    """Largest VREF and vbg of every case, and the VREF peak of the worst case."""
+    figures = {}
+    for case, table in sorted(tables.items()):
+        figures[f"vref_peak_{case}_v"] = max(column(table, "v(vref)"))
+        figures[f"vbg_peak_{case}_v"] = max(column(table, "v(xdut.vbg)"))
+    figures["vref_peak_v"] = max(value for name, value in figures.items() if name.startswith("vref_peak_"))
+    figures["vbg_peak_v"] = max(value for name, value in figures.items() if name.startswith("vbg_peak_"))
+    return figures
+
+
+def step_recovery(table, band=0.5e-3):
+    """Time from the AVDD step until VREF last enters band of its final value."""
+    time, avdd, vref = column(table, "time"), column(table, "v(avdd)"), column(table, "v(vref)")
+    final = avdd[-1]
+    moment, last = None, None
+    while True:
+        try:
+            moment = crossing(time, avdd, final - 0.05, "rise", after=moment)
+        except MeasureError:
+            break
+        last = moment
+    before = [value for t, value in zip(time, avdd) if last is not None and last - 2e-6 <= t <= last - 0.2e-6]
+    if not before or max(before) - min(before) > 0.01 or final - max(before) < 0.1:
+        raise MeasureError("AVDD does not step from a steady level")
+    return (settled_at(time, vref, vref[-1], band, after=last) - last) * 1e6
+
+
 def startup(tables, avdd_ok=2.7):
     """tables: {case: table}; a case named ramp_* times from AVDD reaching avdd_ok, any other from the last EN rise."""
     if not tables:
@@ -204,20 +233,40 @@ def startup(tables, avdd_ok=2.7):
     return figures
 
 
+def op_fallbacks(log):
+    """Count ngspice's transient fallbacks for the operating point in a run's log."""
+    if "Doing analysis at TEMP" not in log:
+        raise MeasureError("the log shows no analysis")
+    return log.count("Transient op started")
+
+
 # Command line: python3 -m benches.measure BENCH, in the run folder given by SIGNOFF_DIR
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("wake", "burst", "startup"):
-        raise MeasureError("usage: python3 -m benches.measure wake|burst|startup")
+    if len(arguments) != 1 or arguments[0] not in ("wake", "burst", "startup", "oplog"):
+        raise MeasureError("usage: python3 -m benches.measure wake|burst|startup|oplog")
     bench = arguments[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if bench == "oplog":
+        # A transient fallback can end in a state that is not the DC solution, so its figures are void.
+        log = folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"{log}: no such file")
+        count = op_fallbacks(log.read_text(errors="replace"))
+        print(f"op_fallbacks = {count}")
+        if count:
+            raise MeasureError(f"the operating point fell back to a transient {count} times, so the figures are void")
+        return
     if bench == "wake":
         figures = wake(read_table(folder / "wake.txt"))
     elif bench == "burst":
         figures = burst(read_table(folder / "burst.txt"), cdac.decision_times(), cdac.conversion_windows())
     else:
-        files = sorted(folder.glob("startup_*.txt"))
-        figures = startup({path.stem.removeprefix("startup_"): read_table(path) for path in files})
+        cases = {path.stem.removeprefix("startup_"): read_table(path) for path in sorted(folder.glob("startup_*.txt"))}
+        others = {name: read_table(folder / f"{name}.txt") for name in ("step", "reboost")}
+        figures = startup(cases)
+        figures.update(peaks({**cases, **others}))
+        figures["step_recovery_us"] = step_recovery(others["step"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -27,7 +27,7 @@ set wr_vecnames
 * EN after the ramp
 tran 1n 14u 0 5n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_en_after_ramp.txt v(avdd) v(en) icore
+wrdata startup_en_after_ramp.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 
 * EN raised again 1 us after falling
 alterparam en_off=12u
@@ -35,7 +35,7 @@ alterparam en_again=13u
 reset
 tran 1n 18u 0 5n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_en_again.txt v(avdd) v(en) icore
+wrdata startup_en_again.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 
 * EN high through a 1 us ramp
 alterparam en_on=2u
@@ -46,14 +46,26 @@ alterparam avdd_ramp=1u
 reset
 tran 1n 10u 0 5n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_ramp_1us.txt v(avdd) v(en) icore
+wrdata startup_ramp_1us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+
+* EN high through 2 us and 4 us ramps, between the ramp detector's trip and o1's slew
+alterparam avdd_ramp=2u
+reset
+tran 1n 11u 0 5n uic
+let icore = v(xdut.xcore.e)
+wrdata startup_ramp_2us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+alterparam avdd_ramp=4u
+reset
+tran 1n 13u 0 5n uic
+let icore = v(xdut.xcore.e)
+wrdata startup_ramp_4us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 
 * EN high through a 1 ms ramp
 alterparam avdd_ramp=1m
 reset
 tran 10n 1.01m 0 200n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_ramp_1ms.txt v(avdd) v(en) icore
+wrdata startup_ramp_1ms.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 
 * EN high through a 1 us ramp with the latch forced to done
 alterparam avdd_ramp=1u
@@ -61,6 +73,31 @@ alterparam force=1
 reset
 tran 1n 10u 0 5n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_ramp_forced_done.txt v(avdd) v(en) icore
+wrdata startup_ramp_forced_done.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+
+* a second boost onto a charged VREF: EN raised again 1 us after falling, clock running
+alterparam force=0
+alterparam en_on=8u
+alterparam en_off=20u
+alterparam en_again=21u
+alterparam avdd_start=1u
+alterparam avdd_ramp=4u
+alterparam clk_start=0
+alterparam clk_pulses=1e9
+reset
+tran 1n 30u 0 5n uic
+wrdata reboost.txt v(avdd) v(en) v(boost) v(vref) v(xdut.vbg)
+
+* AVDD stepping from 2.7 to 3.6 V in 100 ns while enabled
+alterparam en_off=1
+alterparam en_again=2
+alterparam clk_start=1
+alterparam clk_pulses=1
+alterparam avdd_first=2.7
+alterparam avdd_second=3.6
+alterparam avdd_step_at=20u
+reset
+tran 1n 26u 0 5n uic
+wrdata step.txt v(avdd) v(en) v(vref) v(xdut.vbg)
 .endc
 .end

@@ -28,6 +28,10 @@ let vbg_v = 0
 let hot_max = 0
 let hot_min = 0
 let tc_ppm = 0
+let direction = 1
+let inner = 1
+let kept = vector(13)
+let kept_cold = vector(11)
 
 * every code at 27 C, swept out from the mid code, where the node sets hold
 let vrefs = vector(16)
@@ -63,18 +67,34 @@ let vref_trimmed_v = vrefs[best]
 let vbg_v = vbgs[best]
 
 * box method at the kept code, outwards from 27 C to both ends of the range
-alter vcode dc = $&best
-dc temp 27 105 6.5
-let hot_max = maximum(v(vref))
-let hot_min = minimum(v(vref))
-dc temp 27 -40 -6.7
+* Each sweep starts from the mid code at 27 C, where the node sets hold, and
+* steps to the kept code at every temperature (the inner sweep), because an
+* operating point started at another code can fall back to a transient.
+if best < 8
+  let direction = -1
+end
+let inner = abs(best - 8) + 1
+dc vcode 8 $&best $&direction temp 27 105 6.5
+let step = 0
+while step < 13
+  let kept[step] = v(vref)[step * inner + inner - 1]
+  let step = step + 1
+end
+let hot_max = maximum(kept)
+let hot_min = minimum(kept)
+dc vcode 8 $&best $&direction temp 27 -40 -6.7
+let step = 0
+while step < 11
+  let kept_cold[step] = v(vref)[step * inner + inner - 1]
+  let step = step + 1
+end
 let top = hot_max
-if maximum(v(vref)) > hot_max
-  let top = maximum(v(vref))
+if maximum(kept_cold) > hot_max
+  let top = maximum(kept_cold)
 end
 let bottom = hot_min
-if minimum(v(vref)) < hot_min
-  let bottom = minimum(v(vref))
+if minimum(kept_cold) < hot_min
+  let bottom = minimum(kept_cold)
 end
 let tc_ppm = (top - bottom) / (vref_trimmed_v * 145) * 1e6
 

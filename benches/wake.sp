@@ -15,8 +15,9 @@ ren en_src EN 1k
 set wr_singlescale
 set wr_vecnames
 tran 1n 46u 0 5n uic
+* vce1 covers Q1 and the 56 dummies, vce2 covers Q2: every npn13G2 of the core
 let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.e)
 let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
-wrdata wake.txt v(en) v(ready) v(boost) v(vref) v(xdut.vbg) v(xdut.g) v(xdut.pb) v(xdut.o1) v(alive) vce1 vce2
+wrdata wake.txt v(en) v(ready) v(boost) v(vref) v(xdut.vbg) vce1 vce2
 .endc
 .end

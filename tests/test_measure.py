@@ -76,14 +76,15 @@ def test_worst_deviation_keeps_its_sign_in_either_order():
 # Bench figures on made-up runs
 
 def wake_run(tmp_path, tau=300e-9, boost_fall=2.2e-6, peak=0.0):
-    names = ["time", "v(en)", "v(ready)", "v(boost)", "v(vref)", "vce1", "vce2"]
+    names = ["time", "v(en)", "v(ready)", "v(boost)", "v(vref)", "v(xdut.vbg)", "vce1", "vce2"]
     rows = []
     for t in grid(12e-6, 2e-9):
         en = 1.2 if t >= 1e-6 else 0.0
         ready = 1.2 if t >= 6e-6 else 0.0
         boost = 1.2 if 1.3e-6 <= t < boost_fall else 0.0
         vref = 0.0 if t < 1e-6 else 1.2 * (1 - math.exp(-(t - 1e-6) / tau)) + peak * math.exp(-(t - 1e-6) / tau) * (t - 1e-6) / tau
-        rows.append([t, en, ready, boost, vref, 0.8, 0.9 if t > 5e-6 else 0.7])
+        vbg = 0.25 * t / 1e-6 if t < 2e-6 else 0.5
+        rows.append([t, en, ready, boost, vref, vbg, 0.8, 0.9 if t > 5e-6 else 0.7])
     return measure.read_table(write(tmp_path / "wake.txt", names, rows))
 
 
@@ -95,6 +96,7 @@ def test_wake_figures(tmp_path):
     assert figures["vce_max_v"] == pytest.approx(0.9)
     assert figures["vref_boost_end_v"] == pytest.approx(1.2 * (1 - math.exp(-1.2e-6 / 300e-9)), rel=1e-3)
     assert figures["vref_after_ready_mv"] < 0.01
+    assert figures["vbg_at_en_v"] == pytest.approx(0.25, abs=1e-3)
 
 
 def test_wake_settling_doubles_with_the_time_constant(tmp_path):
@@ -105,6 +107,10 @@ def test_wake_settling_doubles_with_the_time_constant(tmp_path):
 def test_wake_needs_its_columns(tmp_path):
     table = wake_run(tmp_path)
     del table["vce1"], table["vce2"]
+    with pytest.raises(MeasureError):
+        measure.wake(table)
+    table = wake_run(tmp_path)
+    del table["v(xdut.vbg)"]
     with pytest.raises(MeasureError):
         measure.wake(table)
 
@@ -175,6 +181,39 @@ def test_startup_at_a_supply_that_tops_out_at_the_limit(tmp_path):
     assert figures["startup_us"] == pytest.approx(1 + 0.05 * math.log(10), rel=0.01)
 
 
+def peak_table(tmp_path, name, vref_top, vbg_top):
+    names = ["time", "v(avdd)", "v(vref)", "v(xdut.vbg)"]
+    rows = []
+    for t in grid(10e-6, 10e-9):
+        bump = math.exp(-((t - 5e-6) / 0.2e-6) ** 2)
+        avdd = 2.7 if t < 5e-6 else 3.6
+        rows.append([t, avdd, 1.2 + (vref_top - 1.2) * bump, 1.2 + (vbg_top - 1.2) * bump])
+    return measure.read_table(write(tmp_path / f"{name}.txt", names, rows))
+
+
+def test_peaks_pick_the_worst_case_in_either_order(tmp_path):
+    first = {"a": peak_table(tmp_path, "a", 1.35, 1.30), "b": peak_table(tmp_path, "b", 1.25, 1.60)}
+    second = {"a": peak_table(tmp_path, "a", 1.25, 1.60), "b": peak_table(tmp_path, "b", 1.35, 1.30)}
+    for tables in (first, second):
+        figures = measure.peaks(tables)
+        assert figures["vref_peak_v"] == pytest.approx(1.35, abs=1e-3)
+        assert figures["vbg_peak_v"] == pytest.approx(1.60, abs=1e-3)
+
+
+def test_step_recovery_is_timed_from_the_avdd_step(tmp_path):
+    # a Gaussian bump of 150 mV and width 0.2 us is within 0.5 mV at 0.2 * sqrt(ln 300) us after its centre
+    table = peak_table(tmp_path, "s", 1.35, 1.30)
+    assert measure.step_recovery(table) == pytest.approx(0.2 * math.sqrt(math.log(300)), rel=0.02)
+    flat = {name: list(values) for name, values in table.items()}
+    flat["v(avdd)"] = [2.7] * len(flat["time"])
+    with pytest.raises(MeasureError):
+        measure.step_recovery(flat)
+    ramp = {name: list(values) for name, values in table.items()}
+    ramp["v(avdd)"] = [min(3.6, 3.6 * t / 5e-6) for t in ramp["time"]]
+    with pytest.raises(MeasureError):
+        measure.step_recovery(ramp)
+
+
 def test_startup_with_a_dead_core_fails(tmp_path):
     table = startup_table(tmp_path, "e", 1e-6, [(2e-6, 10e-6)], 20e-6)
     with pytest.raises(MeasureError):
@@ -200,3 +239,27 @@ def test_the_command_fails_without_its_file(tmp_path, monkeypatch):
         measure.main(["wake"])
     with pytest.raises(MeasureError):
         measure.main(["bogus"])
+
+
+# Operating-point fallbacks
+
+def test_fallbacks_are_counted():
+    assert measure.op_fallbacks((CASES / "op_fallback.log").read_text()) == 2
+    assert measure.op_fallbacks((CASES / "op_clean.log").read_text()) == 0
+
+
+def test_a_log_without_an_analysis_fails():
+    with pytest.raises(MeasureError):
+        measure.op_fallbacks("ngspice: Error: no such file\n")
+
+
+def test_the_command_fails_on_a_fallback_and_passes_a_clean_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        measure.main(["oplog"])
+    (tmp_path / "run.log").write_text((CASES / "op_fallback.log").read_text())
+    with pytest.raises(MeasureError):
+        measure.main(["oplog"])
+    (tmp_path / "run.log").write_text((CASES / "op_clean.log").read_text())
+    measure.main(["oplog"])
+    assert "op_fallbacks = 0" in capsys.readouterr().out
