@@ -9,7 +9,7 @@ LIBRARY := $(BUILD)/leywake_sequencer_cosim.so
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/leywake_*.py))
 
-.PHONY: all typical test pytest layout rules pictures signoff clean
+.PHONY: all typical test pytest layout rules pictures signoff crossings clean
 
 all: $(LIBRARY)
 
@@ -50,6 +50,18 @@ signoff: $(LIBRARY) $(LAYOUTS)
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges, from the schematics
+# The longest benches come first, so that make -j starts them early.
+CROSSING_BENCHES := loop startup psrr burst wake
+CROSSING_CORNERS := slow_cold slow_hot_low fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%))
+.PHONY: $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): build/crossings/%: $(LIBRARY)
+	signoff sim crossings/leywake.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out $@ -j 1
 
 clean:
 	rm -rf build

@@ -58,14 +58,15 @@ rtop top 0 1k
 * start the CDAC's switches where the load puts them
 .nodeset v(xcdac.p0)={1.2*load} v(xcdac.n0)={1.2-1.2*load} v(xcdac.p1)={1.2*load} v(xcdac.n1)={1.2-1.2*load} v(xcdac.p2)={1.2*load} v(xcdac.n2)={1.2-1.2*load} v(xcdac.p3)={1.2*load} v(xcdac.n3)={1.2-1.2*load} v(xcdac.p4)={1.2*load} v(xcdac.n4)={1.2-1.2*load} v(xcdac.p5)={1.2*load} v(xcdac.n5)={1.2-1.2*load} v(xcdac.p6)={1.2*load} v(xcdac.n6)={1.2-1.2*load} v(xcdac.p7)={1.2*load} v(xcdac.n7)={1.2-1.2*load} v(xcdac.p8)={1.2*load} v(xcdac.n8)={1.2-1.2*load} v(xcdac.p9)={1.2*load} v(xcdac.n9)={1.2-1.2*load}
 
-* Allow Newton iteration many steps, as the static benches do, and give every
-* node 1 TOhm to ground, because resistor chains in the amplifier and the
-* start-up read as singular while gmin stepping has their devices off.
-.option itl1=3000 itl2=3000 rshunt=1e12
+* Give the first Newton iteration many steps, as the static benches do
+.option itl1=3000
 .nodeset v(vbg)=1.2 v(vbg_amp)=1.2 v(g)=2.2 v(pb)={vdd-1.2} v(VREF)=1.2 v(vref_sense)=1.2
 .nodeset v(xstart.kickb)={vdd} v(alive_hv)={vdd} v(en_hv)={vdd} v(enb_hv)=0
 .nodeset v(boost_hv)={vdd*boosting} v(boostb_hv)={vdd-vdd*boosting}
 .nodeset v(xstart.done)={vdd} v(xstart.doneb)=0 v(xstart.u)={vdd} v(xstart.ub)=0
+
+* start c1 and c2 near the cascodes' sources, as the static benches do
+.nodeset v(xcore.c1)=1.21 v(xcore.c2)=1.21 v(n1)={vdd-0.8} v(n2)={vdd-0.8}
 
 .control
 let margins_core = vector(2)

@@ -113,3 +113,81 @@ Cases of the second review
      - The off bench also wakes the reference to READY, lowers EN, stops CLK, waits 1 ms and prints the larger
        of the two figures.
      - off bench (``idd_off``, with ``idd_off_never_na`` and ``idd_off_woken_na`` printed)
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed after it landed, by reading its netlists and waveforms and by running the wake,
+burst, loop, psrr and startup benches at the crossings of the specification's ranges and with EN raised long
+after the AVDD ramp. Figures named "sign-off run" come from ``signoff run signoff/leywake.toml`` with the
+core, the amplifier and the start-up extracted; those named "crossings run" come from ``make crossings`` on
+the schematics (see the crossings document).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - While EN is low, Cc couples the AVDD ramp into vbg, which still holds about 0.5 V at EN. Woken 35 us
+       after the ramp, the wake-up takes 4.70 us at ss, 2.7 V, 105 C, and re-enabled 1 us after EN falls the
+       core first collapses and takes 3.29 us to start.
+     - high
+     - A defined powered-down state: vbg and g pulled to AVSS, o1 and pb held at AVDD while EN is low. The
+       wake and burst benches raise EN 7 us after the ramp and print vbg at EN.
+     - wake bench (``wakeup``, ``vbg_at_en_v`` printed), startup bench's re-enable case (``startup``)
+   * - RC-2
+     - The 56 dummies on c1 have base and emitter at AVSS, so their VCE of 1.22 to 1.29 V exceeds 1.2 V, and
+       ``vce_max_v`` reads Q1 and Q2 only.
+     - high
+     - The dummies' base and emitter sit on e, and ``vce_max_v`` is the largest VCE over every npn13G2.
+     - wake bench at 3.6 V (``vce_max``)
+   * - RC-3
+     - The DC PSRR is 41.9 dB at ss, 2.7 V, 105 C with wcs passives, and the rejection at 100 kHz is 15 to
+       20 dB at every corner.
+     - high
+     - Not mended. The 100 kHz figure is printed.
+     - psrr bench (``psrr_dc``, the project's own row ``psrr_dc_slow_hot``, ``psrr_100k_db`` printed); listed
+       in ``signoff/pending``
+   * - RC-4
+     - The static benches need 3000 Newton steps, fail gmin and source stepping at some corners, and fall back
+       to a transient operating point that can end in a wrong state.
+     - high
+     - Partly mended. c1 and c2 start near the cascodes' sources, because the off dummies on c1 throw Newton
+       iteration far off, and a failed operating point now fails the run instead of falling back.
+     - psrr, loop and trim benches (``.optran`` with no transient step, ``op_fallbacks`` printed); the
+       remaining misses are listed in ``signoff/pending``
+   * - RC-5
+     - The amplifier carries about 25 devices of start-up help and a second ramp detector, and vbg peaks at
+       1.43 V during a wake at typical.
+     - high
+     - Every start-up aid moved into the start-up block with one ramp detector, and the amplifier is a plain
+       two-stage Miller amplifier.
+     - startup bench (``startup``, ``vbg_peak_v`` printed), loop bench (``phase_margin_core``)
+   * - RC-6
+     - An AVDD step from 2.7 to 3.6 V in 100 ns lifts vbg to 1.85 V and VREF to 1.50 V, and ramps between 1.2
+       and 2.5 V/us are not covered.
+     - high
+     - Not mended after three attempts (see the design failures). The step and 2 us and 4 us ramps are in
+       the startup bench, which prints the peaks.
+     - startup bench (``step_recovery_us``, ``vbg_peak_v``, the project's own row ``vref_peak``); listed in
+       ``signoff/pending``
+   * - RC-7
+     - The boost's edges kick g and vbg, and the reference loop needs 0.9 us to recover after the boost.
+     - medium
+     - The boost takes its mirror from its own diode, switched with the boost, so pb no longer carries it.
+     - wake bench (``wakeup``), at most 2.72 us on the schematic at every corner and crossing
+   * - RC-8
+     - The loop that holds x through M2 while BOOST is high is checked by no bench.
+     - medium
+     - The loop bench breaks it at M2's drain switch.
+     - loop bench (the project's own row ``phase_margin_boost``)
+   * - RC-9
+     - No bench runs a second boost onto a charged VREF.
+     - medium
+     - The startup bench re-enables 1 us after EN falls with the clock running.
+     - startup bench (``vref_peak_reboost_v`` printed, the project's own row ``vref_peak``)

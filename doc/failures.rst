@@ -61,6 +61,39 @@ Stack nodes with no DC path
    and q2). Such a node drifts for tens of milliseconds and has no DC solution of its own. Each is now held
    by the device order or by a keeper switch that is on only while its branch is open, so no current flows.
 
+vbg left charged while powered down
+   The first cut had no pull on vbg, g or the core while EN was low. During the AVDD ramp the Miller capacitor
+   coupled the ramp into vbg, which still held about 0.5 V when EN rose, and when EN fell vbg rose towards
+   2 V while the core drew two thirds more current for about a microsecond. Woken 35 us after the ramp, the
+   circuit took 4.70 us at ss, 2.7 V, 105 C, and re-enabled 1 us after EN fell at that corner it took 3.29 us
+   to start. The amplifier now pulls vbg and the bias pulls g to AVSS while EN is low, with o1 and pb held at
+   AVDD, so every wake starts from the same dead state. The wake and burst benches raise EN 7 us after the
+   ramp and print vbg at EN.
+
+Dummies above the VCE limit
+   With base and emitter at AVSS, the 56 dummies on c1 saw v(c1) as their VCE, 1.22 to 1.29 V, above the
+   specification's 1.2 V for every npn13G2, and the wake bench read Q1 and Q2 only. Their base and emitter now
+   sit on e, so each dummy sees Q1's VCE, and the bench reads the largest VCE over Q1, Q2 and the dummies.
+
+Start-up aids inside the amplifier
+   The amplifier carried about 25 devices of start-up help and a second AVDD ramp detector, and vbg peaked at
+   1.43 V during a wake at typical. Every start-up aid now sits in the start-up block with one ramp detector,
+   and the amplifier is a plain two-stage Miller amplifier with power-down switches.
+
+Slow start-up after the boost left pb
+   Once the boost's mirror gate was taken off pb (see the boost's own note), the bias came up ahead of the
+   Miller node, and the start-up took 2.62 us at slow_cold against the 2 us limit. The o1 clamp's sink was cut
+   from 100 kOhm to 33 kOhm, so o1 reaches its clamp level sooner, and the crossings run gives 1.63 us at
+   slow_cold, the worst start-up case there.
+
+AVDD step while enabled
+   A step of AVDD from 2.7 to 3.6 V in 100 ns lifts vbg to about 1.8 V and VREF to about 1.5 V. o1 follows
+   AVDD through M5's gate capacitance, and the Miller capacitor carries the step into vbg faster than the loop
+   can answer. The ramp detector does not trip, because its node reaches only 0.75 V on a 0.9 V step. A
+   capacitor of 2, 4 or 8 pF from AVDD to o1 lowered the vbg peak at typical only from 1.79 V to 1.72, 1.69
+   and 1.66 V, extra capacitance of 3 or 6 pF on pb did not help either, and holding vbg's release after the
+   kick changed neither the peak nor the wake-up. All three were removed, and the case stays open.
+
 Buffer and boost
 ----------------
 
@@ -84,6 +117,14 @@ Isolation switch of M1
 Buffer phase margin at fast_hot
    With 7.35 pF on x the buffer loop had 56 deg at fast_hot with the CDAC at its heaviest. 9.6 pF restored
    62.9 deg on the block's own bench, and the loop bench gives 52.8 deg there with the whole circuit.
+
+Boost mirror on the bias line
+   The boost mirror's 250 um gate sat on pb, so pb carried about 3 pF. The bias lagged vbg during start-up,
+   and every boost edge coupled into g and vbg. At the end of the boost g and vbg moved by about 10 mV at
+   typical, and the reference loop took 0.9 us to recover, which was a third of the wake-up. The boost now
+   sets its mirror from its own diode and a 54 kOhm rppd resistor, both switched with the boost, so the
+   reference loop does not see it. With this change and the stronger o1 clamp, a wake at slow_cold from the
+   dead state takes 2.26 us on the schematic in the crossings run, where the first cut took 4.32 us.
 
 Level shifters
 --------------
@@ -130,3 +171,21 @@ Forced-done case that did not force
 Trim code off by one
    The trim bench decodes a swept voltage into the four TRIM pins. A DC sweep lands just below each integer,
    so the floor in the decoder read code 8 as 7 and the search kept the wrong code. The decoder now rounds.
+
+Temperature sweeps that fell back
+   The trim bench's box-method sweeps started each temperature at the kept code, and wherever that code was
+   not the mid code the operating point fell back to a transient. Each temperature step now sweeps the code
+   from the mid code to the kept one, and the bench keeps the last point of each inner sweep.
+
+Operating points that Newton iteration cannot find
+   The static benches fell back to a transient operating point at some corners, and the fallback is not
+   safe. At slow_cold it gave a DC PSRR of 38.0 dB, against 51.8 dB from the converged operating point of
+   the same deck. With every other node held at its solution, Newton iteration threw c1 above 10 V and never
+   returned, while c2 converged in 15 steps. The two differ only in the 56 off dummies on c1, and a small
+   deck of the cascode, Q1 and the dummies reproduces it. Removing the start-up block, the boost, the CDAC or
+   the shifters, ideal resistors in place of every rppd, and a resistor of 1 TOhm from every node to ground
+   did not help on their own. Node sets on c1, c2, n1 and n2 now
+   let the schematic converge by Newton iteration or gmin stepping at typical and slow_cold. On the
+   extracted netlists the operating point is still not found: the drawn npn13G2 devices carry the kit's
+   self-heating, which gives ngspice a NaN temperature in the first iterations, and the resistor chains of
+   the drawn blocks read as singular. Those runs fail, and the rows they feed are listed in the pending list.

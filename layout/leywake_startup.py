@@ -81,7 +81,7 @@ PMOS = [
 
 # resistor chains left to right as (first net, last net, bars, bar length), each end above its
 # transistors; a schematic chain is drawn as bars in series, which LVS merges back
-CHAINS = [("AVSS", "sn", 20, 54.0), ("AVSS", "ramp", 12, 48.0), ("k2", "g", 20, 48.0), ("o1", "rck_2", 4, 48.0)]
+CHAINS = [("AVSS", "sn", 20, 54.0), ("AVSS", "ramp", 12, 48.0), ("k2", "g", 20, 48.0), ("o1", "rck_2", 4, 16.0)]
 BAR_W = 0.5
 BAR_PITCH = 1.4
 RAMP_CAP = {"w": "26u", "l": "26u"}

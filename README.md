@@ -6,9 +6,10 @@ of its final value in under 5 us, so the reference can be powered down between c
 being kept alive through sleep. It runs from a 2.7 to 3.6 V analog supply and a 1.2 V logic supply over
 -40 to 105 C.
 
-The design is a transistor-level first cut: every block is a hand-written SPICE subcircuit on the kit's
-devices, and the sequencer is synthesisable SystemVerilog that runs inside the whole-circuit transients
-through ngspice's d_cosim. Corners and mismatch, the layout of the core, and the real-number model follow.
+Every block is a hand-written SPICE subcircuit on the kit's devices, and the sequencer is synthesisable
+SystemVerilog that runs inside the whole-circuit transients through ngspice's d_cosim. The Brokaw core, its
+error amplifier and the start-up circuit are drawn, and the sign-off simulates them from their extracted
+layouts. The real-number model, the sequencer's own bench and flow, and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -31,7 +32,8 @@ The error amplifier holds the Brokaw cell's collector currents equal and drives 
 through the divider Ra/Rb. A flipped voltage follower copies vbg onto VREF through the matched level shift
 Mr/M1, so the core never sees the 100 pF capacitor or the CDAC's charge steps. On wake-up the start-up circuit
 kicks the core and bias, the sequencer runs the boost, which charges the capacitor through a follower that
-stops just below vbg, and the buffer takes VREF the last few millivolts.
+stops just below vbg, and the buffer takes VREF the last few millivolts. While EN is low, vbg and g are held
+at AVSS and o1 and pb at AVDD, so every wake starts from the same state however long the sleep was.
 
 ## Results
 
@@ -75,7 +77,7 @@ that are not built yet, are listed in `signoff/pending` with their figures and r
 | DVDD | supply | 1.08 to 1.32 V | logic side of the level shifters |
 | EN | input | DVDD | high wakes the reference, low powers it down and resets the sequencer |
 | CLK | input | DVDD | sequencer clock, 10 MHz nominal, may stop while EN is low |
-| BOOST_CYCLES[3:0] | static input | DVDD | longest boost in CLK cycles, 0 disables the boost (default 12) |
+| BOOST_CYCLES[3:0] | static input | DVDD | longest boost in CLK cycles, 0 disables the boost (default 8) |
 | READY_CYCLES[5:0] | static input | DVDD | CLK cycles from alive to READY (default 30) |
 | TRIM[3:0] | static input | DVDD | PTAT resistor trim, 1000 is the mid code |
 | VREF | output | 1.2 V | reference on 100 pF, drives the CDAC |
@@ -95,12 +97,36 @@ Lower EN before you remove DVDD. The up shifters draw no static current, so they
 gone, and an input that was high when DVDD was removed stays high on the AVDD side. At power-up with DVDD
 absent every shifter output is low.
 
+## Layout
+
+Each drawn block is one Python script on KLayout's Python module and the kit's PCells, in `layout/`.
+`make layout` writes `build/gds/CELL.gds`, which stays out of git.
+
+| Block | Size | Matching |
+|---|---|---|
+| leywake_core | 271.5 x 129 um | Q1 (8) and Q2 (64) in one common-centroid array with the 56 dummies around and among them; the rppd units of RL1, RL2, R1, R2 with its trim segments, Ra and Rb interleaved in one row with dummy ends |
+| leywake_amp | 145.3 x 63.1 um | input pair in ABBA units with dummy fingers, mirror devices side by side with dummies, Miller capacitor and zero resistor beside the second stage |
+| leywake_startup | 109.4 x 93.7 um | compact rows with the ramp detector's capacitor and the resistor chains above |
+
+![Brokaw core](doc/layout_core.png)
+
+![Error amplifier](doc/layout_amp.png)
+
+![Start-up](doc/layout_startup.png)
+
+`make pictures` redraws these images from the GDS files. `make rules` runs the project's own measure of two
+of the kit's rules on every drawn block and prints each rule's worst figure and violation count: LU.b
+(every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide metal
+(0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um or 0.6 um on Metal2 to Metal5, 5 um on
+TopMetal2). DRC with the kit's deck, LVS and the extraction are run by `signoff`.
+
 ## Getting started
 
 You need the machine's tools: ngspice 45 with its d_cosim code model and the vlnggen script, Verilator, the
-IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`, which judges the
-project against its locked limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
-`SIGNOFF OPEN` means that everything that fails is on the pending list.
+IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pytest, KLayout's Python module (the Makefile takes the
+interpreter from `KLAYOUT_PYTHON`, by default `$PYTHON_EXE`), and the sign-off command `signoff`, which the
+project needs to judge itself against its locked limits. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
 Run the whole circuit at typical, woken from all nodes at zero and then through a conversion burst, printing
 its figures:
@@ -112,8 +138,16 @@ Run the tests (the measurement module's pytest tests, then `signoff run` on ever
 
     make test
 
-Each command builds the sequencer's co-simulation library first (`make` alone does only that). CI runs
-`.ci/run`, which installs what it needs, runs `make test` and prints `signoff/pending`.
+`make test` also draws the blocks and runs the rule script. Each command builds the sequencer's
+co-simulation library first (`make` alone does only that). CI runs `.ci/run`, which installs what it needs,
+runs `make test` and prints `signoff/pending`.
+
+Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, slow and hot
+at low supply, fast and hot at low supply, and passives against transistors), outside CI:
+
+    make -k -j 3 crossings
+
+The crossings document gives the figures of the last such run.
 
 ## Files
 
@@ -123,5 +157,7 @@ Each command builds the sequencer's co-simulation library first (`make` alone do
 | rtl/ | the sequencer, its co-simulation wrapper and its d_cosim subcircuit |
 | benches/ | the ngspice benches, the CDAC fixture and its generator, and the measurement module |
 | signoff/ | the locked limits and corners, the configuration and the pending list |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | the design review and the design failures |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| layout/ | one drawing script per drawn block, the rule script and the picture script |
+| crossings/ | the corners and configuration of the crossings, which CI never reads |
+| doc/ | the design review, the design failures, the crossings and the layout pictures |
