@@ -283,8 +283,10 @@ Seven runs gave no figure, so their rows are not judged at those crossings.
      - The case with EN high through a 1 ms AVDD ramp aborted at 636 us, with AVDD at 1.71 V, on
        "Timestep too small" in the core's Q1. The other cases finished, but the bench gives no figure.
 
-slow_cold is also one of the sign-off corners, with the same decks and simulator options. Expect the loop
-and psrr rows to be void there in the sign-off as well wherever it simulates the schematics.
+After this run the static benches gained node sets on c1, c2, n1 and n2. With them the schematic converges
+at slow_cold, the crossing shared with the sign-off, where the psrr bench gives 51.8 dB and the loop bench
+91.9, 61.0 and 93.8 deg. The crossings were not run again. The 1 ms ramp case also stops on "Timestep too
+small" in Q1 at fast_hot on the schematic, while it finishes there with the core extracted.
 
 What was not run
 ----------------

@@ -37,37 +37,25 @@ at AVSS and o1 and pb at AVDD, so every wake starts from the same state however 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads) at the mid trim code,
-from the CI run of 25 December 2026 on a clean clone of main (`make test`, whose `signoff run
-signoff/leywake.toml` ran each bench at tt, slow_cold and fast_hot). The typical corner is tt, 3.3 V, 27 C; slow_cold is ss,
-2.7 V, -40 C; fast_hot is ff, 3.6 V, 105 C. The worst column gives the worst of the three corners. The same
-run writes the sign-off's own table to `build/signoff/leywake/spec/table.md`.
+The schematic columns come from `signoff sim signoff/leywake.toml wake burst off trim psrr loop startup
+--schematic --samples 0`, run on 25 December 2026 on the circuits of this commit (transistors with estimated
+wire loads everywhere). The extracted columns come from the CI run of TBD_CIRUN on a clean clone of this
+commit (`make test`, whose `signoff run signoff/leywake.toml` simulates the core, the amplifier and the
+start-up from their extracted layouts). Both run every bench at the mid trim code at tt (3.3 V, 27 C),
+slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the worst
+column gives the worst of the three. A figure from a run whose operating point fell back to a transient is
+void and is not given. The sign-off writes its own table to `build/signoff/leywake/spec/table.md`.
 
-| Figure | Limit | tt | Worst | Bench |
-|---|---|---|---|---|
-| VREF at READY | 1.176 to 1.224 V | 1.1959 V | 1.1885 V (fast_hot) | wake |
-| Wake-up to 1 mV of final, from EN | 5 us | 3.47 us | 4.02 us (slow_cold) | wake |
-| VREF after READY, distance from final | 1 mV | 0.3 uV | 1.0 uV (slow_cold) | wake |
-| VREF at the end of the boost | | 1.164 V | 1.159 V (fast_hot) | wake |
-| VREF peak during wake-up | 1.65 V | 1.222 V | 1.223 V (fast_hot) | wake |
-| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 0.894 V | 1.026 V (slow_cold) | wake |
-| VREF at bit decisions, from static | 0.5 mV | 0.017 mV | 0.078 mV (fast_hot) | burst |
-| Supply current during conversion | 180 uA | 87.7 uA | | burst |
-| VREF error after trim | 0.3 % | +0.015 % (code 9) | -0.164 % (slow_cold, code 7) | trim |
-| VREF error after trim, 30 mismatch samples | 0.3 % | | +0.177 % (sample 30) | trim |
-| VREF error before trim (mid code) | reported | -0.35 % | -0.74 % (fast_hot) | trim |
-| Sigma of the error before trim, 30 samples | reported | 0.69 % | | trim |
-| Trim step | | 4.43 mV | | trim |
-| Temperature coefficient after trim, box method | 50 ppm/C | 15.2 ppm/C | 16.0 ppm/C (fast_hot) | trim |
-| DC PSRR | 45 dB | 93.6 dB | 51.8 dB (slow_cold) | psrr |
-| Phase margin, reference loop | 45 deg | 71.0 deg | 59.1 deg (fast_hot) | loop |
-| Phase margin, buffer loop, CDAC lightest and heaviest | 45 deg | 56.5 deg | 52.8 deg (fast_hot) | loop |
-| Start-up, worst of five cases | 2 us | 1.65 us | 1.76 us (slow_cold) | startup |
-| Powered-down current, never woken and after a wake | 200 nA at fast_hot | | 2.94 nA (fast_hot) | off |
+| Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
+|---|---|---|---|---|---|---|
+TBD_ROWS
 
-At slow_cold the wake-up takes 4.02 us on the schematic, above the plan's target of 3.5 us, so less than
-1 us is left for the extracted layout. The stretch goal of 2 us is missed at every corner. The rows that are not met yet, and the parts
-that are not built yet, are listed in `signoff/pending` with their figures and reasons. CI prints that list.
+The static benches (trim, psrr and loop) find no operating point on the extracted netlists, and on the
+schematic their operating points fall back to a transient at some corners, so those rows are open in
+`signoff/pending` with their reasons. At ss, 2.7 V, 105 C with wcs passives the DC PSRR is 41.9 dB on the
+schematic (crossings run), below the specification's 45 dB. The stretch goal of a 2 us wake-up is missed at
+every corner. Every row that is not met, and every part that is not built yet, is listed in
+`signoff/pending`, which CI prints.
 
 ## Ports
 
