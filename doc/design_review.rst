@@ -157,10 +157,12 @@ the schematics (see the crossings document).
      - The static benches need 3000 Newton steps, fail gmin and source stepping at some corners, and fall back
        to a transient operating point that can end in a wrong state.
      - high
-     - Partly mended. c1 and c2 start near the cascodes' sources, because the off dummies on c1 throw Newton
-       iteration far off, and a failed operating point now fails the run instead of falling back.
-     - psrr, loop and trim benches (``.optran`` with no transient step, ``op_fallbacks`` printed); the
-       remaining misses are listed in ``signoff/pending``
+     - Partly mended. c1, c2, n1 and n2 start near their working levels, because the off dummies on c1
+       throw Newton iteration far off, and a run whose operating point falls back to a transient fails. On
+       the extracted netlists no operating point is found, so the sign-off stops these benches after one or
+       two minutes.
+     - psrr, loop and trim benches (``op_fallbacks`` printed, and a fallback voids the run); the remaining
+       misses are listed in ``signoff/pending``
    * - RC-5
      - The amplifier carries about 25 devices of start-up help and a second ramp detector, and vbg peaks at
        1.43 V during a wake at typical.
@@ -173,7 +175,9 @@ the schematics (see the crossings document).
        and 2.5 V/us are not covered.
      - high
      - Not mended after three attempts (see the design failures). The step and 2 us and 4 us ramps are in
-       the startup bench, which prints the peaks.
+       the startup bench, which prints the peaks. With the core and start-up extracted, the 2 us ramp at
+       fast_hot takes 2.52 us to start, with vbg at 1.97 V and VREF at 1.51 V, so the startup row misses
+       there.
      - startup bench (``step_recovery_us``, ``vbg_peak_v``, the project's own row ``vref_peak``); listed in
        ``signoff/pending``
    * - RC-7

@@ -92,7 +92,10 @@ AVDD step while enabled
    can answer. The ramp detector does not trip, because its node reaches only 0.75 V on a 0.9 V step. A
    capacitor of 2, 4 or 8 pF from AVDD to o1 lowered the vbg peak at typical only from 1.79 V to 1.72, 1.69
    and 1.66 V, extra capacitance of 3 or 6 pF on pb did not help either, and holding vbg's release after the
-   kick changed neither the peak nor the wake-up. All three were removed, and the case stays open.
+   kick changed neither the peak nor the wake-up. All three were removed, and the case stays open. A ramp of
+   2 us with EN high falls in the same gap, between o1's slew and the ramp detector's trip. At fast_hot, with
+   the core and the start-up extracted, it lifts vbg to 1.97 V and the core takes 2.52 us to settle, against
+   the 2 us start-up limit.
 
 Buffer and boost
 ----------------
