@@ -84,7 +84,8 @@ Findings of the first review
      - The wake-up budget at slow_cold leaves 0.1 us for extraction.
      - high
      - Covered by the fixes of DR-4 and DR-11, with a target of 3.5 us at the worst schematic corner.
-     - wake bench (``wakeup``) at slow_cold; the extracted run waits for the layout
+     - wake bench (``wakeup``) at every corner: 2.26 us worst on the schematic (slow_cold) and 3.08 us worst
+       extracted (fast_hot) in the runs of the README's results table
 
 Cases of the second review
 --------------------------

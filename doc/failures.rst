@@ -87,15 +87,16 @@ Slow start-up after the boost left pb
    slow_cold, the worst start-up case there.
 
 AVDD step while enabled
-   A step of AVDD from 2.7 to 3.6 V in 100 ns lifts vbg to about 1.8 V and VREF to about 1.5 V. o1 follows
+   A step of AVDD from 2.7 to 3.6 V in 100 ns lifts vbg to about 1.8 V and VREF to about 1.5 V on the
+   schematic (startup bench, crossings run). o1 follows
    AVDD through M5's gate capacitance, and the Miller capacitor carries the step into vbg faster than the loop
    can answer. The ramp detector does not trip, because its node reaches only 0.75 V on a 0.9 V step. A
    capacitor of 2, 4 or 8 pF from AVDD to o1 lowered the vbg peak at typical only from 1.79 V to 1.72, 1.69
-   and 1.66 V, extra capacitance of 3 or 6 pF on pb did not help either, and holding vbg's release after the
+   and 1.66 V in development runs of the startup bench on the schematic, extra capacitance of 3 or 6 pF on pb did not help either, and holding vbg's release after the
    kick changed neither the peak nor the wake-up. All three were removed, and the case stays open. A ramp of
    2 us with EN high falls in the same gap, between o1's slew and the ramp detector's trip. At fast_hot, with
    the core and the start-up extracted, it lifts vbg to 1.97 V and the core takes 2.52 us to settle, against
-   the 2 us start-up limit.
+   the 2 us start-up limit (startup bench in the CI run of the README's results table).
 
 Buffer and boost
 ----------------
@@ -182,13 +183,14 @@ Temperature sweeps that fell back
 
 Operating points that Newton iteration cannot find
    The static benches fell back to a transient operating point at some corners, and the fallback is not
-   safe. At slow_cold it gave a DC PSRR of 38.0 dB, against 51.8 dB from the converged operating point of
-   the same deck. With every other node held at its solution, Newton iteration threw c1 above 10 V and never
+   safe. At slow_cold it gave a DC PSRR of 38.0 dB in a development run of the psrr bench on the schematic,
+   against 51.8 dB from the converged operating point of the same deck. With every other node held at its solution, Newton iteration threw c1 above 10 V and never
    returned, while c2 converged in 15 steps. The two differ only in the 56 off dummies on c1, and a small
    deck of the cascode, Q1 and the dummies reproduces it. Removing the start-up block, the boost, the CDAC or
    the shifters, ideal resistors in place of every rppd, and a resistor of 1 TOhm from every node to ground
    did not help on their own. Node sets on c1, c2, n1 and n2 now
-   let the schematic converge by Newton iteration or gmin stepping at typical and slow_cold. On the
-   extracted netlists the operating point is still not found: the drawn npn13G2 devices carry the kit's
+   let slow_cold converge by Newton iteration, on the schematic and extracted (psrr bench, 51.8 dB). At
+   typical and fast_hot the schematic still falls back at times, and on the extracted netlists the
+   operating point is not found there: the drawn npn13G2 devices carry the kit's
    self-heating, which gives ngspice a NaN temperature in the first iterations, and the resistor chains of
    the drawn blocks read as singular. Those runs fail, and the rows they feed are listed in the pending list.

@@ -106,7 +106,8 @@ READY rises once BOOST is low and the count from the synchronised release of EN 
 largest of READY_CYCLES, BOOST_CYCLES + 2 and 48. The fixed 48 cycles (4.8 us at 10 MHz) cover the slowest
 settling that the wake-up limit allows, so no pin setting raises READY before VREF is within 1 mV. With the
 synchroniser, READY comes 50 to 51 cycles after the later of EN and ALIVE, which the wake bench shows as
-6.2 us after EN at tt and 6.6 us at slow_cold.
+5.5 us after EN at tt and 5.8 us at slow_cold, on the schematic and extracted alike (the runs of the
+results table).
 
 Lower EN before you remove DVDD. The up shifters draw no static current, so they cannot tell that DVDD has
 gone, and an input that was high when DVDD was removed stays high on the AVDD side. At power-up with DVDD
