@@ -22,9 +22,9 @@ xtr3 DVDD AVDD AVSS TRIM3 trim3_hv short3 leywake_shifter_up
 xalv AVDD DVDD AVSS alive_hv ALIVE leywake_shifter_down
 
 * reference loop
-xcore  AVDD AVSS vbg g n1 n2 short0 short1 short2 short3 leywake_core
+xcore  AVDD AVSS vbg g n1 n2 short0 short1 short2 short3 dd leywake_core
 xamp   AVDD AVSS en_hv enb_hv pb n1 n2 o1 vbg leywake_amp
-xbias  AVDD AVSS en_hv enb_hv g pb leywake_bias
+xbias  AVDD AVSS en_hv enb_hv g pb dd leywake_bias
 xstart AVDD AVSS en_hv enb_hv pb g o1 vbg n1 n2 alive_hv leywake_startup
 
 * buffer, boost and decoupling

@@ -1,5 +1,5 @@
 * Brokaw core with trimmed R2
-.subckt leywake_core AVDD AVSS vbg g n1 n2 short0 short1 short2 short3
+.subckt leywake_core AVDD AVSS vbg g n1 n2 short0 short1 short2 short3 dd
 
 * Load the collectors, 32 units each
 xrl1_1 AVDD l1_1 AVSS rppd w=0.5u l=24u
@@ -149,67 +149,67 @@ xq2_62 c2 vb e2 AVSS npn13G2 Nx=1 selft=0
 xq2_63 c2 vb e2 AVSS npn13G2 Nx=1 selft=0
 xq2_64 c2 vb e2 AVSS npn13G2 Nx=1 selft=0
 
-* Balance c1 with 56 array dummies
-* Their collector capacitance to substrate and base matches that of Q2 on c2,
-* so that g moving the cascode sources gives no differential current at n1, n2.
-* Base and emitter sit on e, not on c1, because with all three terminals on c1 the
-* ngspice VBIC model keeps every operating point of the loop from converging.
-xqd_01 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_02 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_03 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_04 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_05 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_06 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_07 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_08 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_09 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_10 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_11 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_12 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_13 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_14 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_15 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_16 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_17 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_18 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_19 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_20 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_21 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_22 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_23 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_24 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_25 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_26 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_27 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_28 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_29 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_30 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_31 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_32 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_33 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_34 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_35 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_36 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_37 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_38 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_39 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_40 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_41 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_42 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_43 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_44 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_45 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_46 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_47 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_48 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_49 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_50 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_51 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_52 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_53 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_54 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_55 c1 e e AVSS npn13G2 Nx=1 selft=0
-xqd_56 c1 e e AVSS npn13G2 Nx=1 selft=0
+* Run the 56 array dummies as one diode on dd, fed 0.5 uA from the bias
+* An npn13G2 with its base-emitter junction below about 0.25 V keeps ngspice's
+* Newton iteration from converging (VBIC's quasi-saturation branch), so off dummies
+* left every operating point to gmin stepping, which failed at random. At about
+* 10 nA a unit they sit at 0.5 to 0.7 V and take no current from the core.
+xqd_01 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_02 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_03 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_04 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_05 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_06 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_07 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_08 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_09 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_10 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_11 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_12 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_13 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_14 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_15 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_16 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_17 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_18 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_19 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_20 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_21 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_22 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_23 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_24 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_25 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_26 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_27 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_28 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_29 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_30 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_31 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_32 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_33 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_34 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_35 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_36 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_37 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_38 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_39 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_40 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_41 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_42 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_43 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_44 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_45 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_46 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_47 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_48 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_49 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_50 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_51 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_52 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_53 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_54 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_55 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
+xqd_56 dd dd AVSS AVSS npn13G2 Nx=1 selft=0
 
 * Degenerate Q2 with R1, 1.75 units
 xr1a e2 r1a AVSS rppd w=0.5u l=24u

@@ -26,9 +26,9 @@ xtr0 DVDD AVDD 0 TRIM0 trim0_hv short0 leywake_shifter_up
 xtr1 DVDD AVDD 0 TRIM1 trim1_hv short1 leywake_shifter_up
 xtr2 DVDD AVDD 0 TRIM2 trim2_hv short2 leywake_shifter_up
 xtr3 DVDD AVDD 0 TRIM3 trim3_hv short3 leywake_shifter_up
-xcore  AVDD 0 vbg g n1 n2 short0 short1 short2 short3 leywake_core
+xcore  AVDD 0 vbg g n1 n2 short0 short1 short2 short3 dd leywake_core
 xamp   AVDD 0 en_hv enb_hv pb n1 n2 o1 vbg_amp leywake_amp
-xbias  AVDD 0 en_hv enb_hv g pb leywake_bias
+xbias  AVDD 0 en_hv enb_hv g pb dd leywake_bias
 xstart AVDD 0 en_hv enb_hv pb g o1 vbg n1 n2 alive_hv leywake_startup
 xbuf   AVDD 0 en_hv enb_hv boost_hv boostb_hv pb vbg g vref_sense VREF bx bx_sense leywake_buffer
 xboost AVDD 0 boost_hv g VREF leywake_boost
@@ -58,8 +58,7 @@ rtop top 0 1k
 * start the CDAC's switches where the load puts them
 .nodeset v(xcdac.p0)={1.2*load} v(xcdac.n0)={1.2-1.2*load} v(xcdac.p1)={1.2*load} v(xcdac.n1)={1.2-1.2*load} v(xcdac.p2)={1.2*load} v(xcdac.n2)={1.2-1.2*load} v(xcdac.p3)={1.2*load} v(xcdac.n3)={1.2-1.2*load} v(xcdac.p4)={1.2*load} v(xcdac.n4)={1.2-1.2*load} v(xcdac.p5)={1.2*load} v(xcdac.n5)={1.2-1.2*load} v(xcdac.p6)={1.2*load} v(xcdac.n6)={1.2-1.2*load} v(xcdac.p7)={1.2*load} v(xcdac.n7)={1.2-1.2*load} v(xcdac.p8)={1.2*load} v(xcdac.n8)={1.2-1.2*load} v(xcdac.p9)={1.2*load} v(xcdac.n9)={1.2-1.2*load}
 
-* Give the first Newton iteration many steps, as the static benches do
-.option itl1=3000
+* start in the live state, as the static benches do
 .nodeset v(vbg)=1.2 v(vbg_amp)=1.2 v(g)=2.2 v(pb)={vdd-1.2} v(VREF)=1.2 v(vref_sense)=1.2
 .nodeset v(xstart.kickb)={vdd} v(alive_hv)={vdd} v(en_hv)={vdd} v(enb_hv)=0
 .nodeset v(boost_hv)={vdd*boosting} v(boostb_hv)={vdd-vdd*boosting}

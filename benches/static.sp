@@ -10,20 +10,14 @@ xdut AVDD 0 DVDD EN BOOST TRIM0 TRIM1 TRIM2 TRIM3 ALIVE VREF leywake
 * hold the idle CDAC's top plate, which has no other DC path
 .param idle_samp_start=1.2
 
-* Give the first Newton iteration many steps, because the reference loop's gain
-* makes it slow to converge from node sets. Gmin and source stepping keep their
-* default steps, so that a circuit they cannot solve fails within minutes. A run
-* that then falls back to a transient operating point fails (benches.measure
-* oplog), because the transient can end in a state that is not the DC solution.
-.option itl1=3000
-
 * start the operating point in the live state, not the zero-current one
+* ngspice's default limits apply. A run whose operating point falls back to a
+* transient fails (benches.measure oplog), because the transient can end in a
+* state that is not the DC solution.
 .nodeset v(xdut.vbg)=1.2 v(xdut.g)=2.2 v(xdut.pb)={vdd-1.2} v(vref)=1.2
 .nodeset v(xdut.xstart.kickb)={vdd} v(xdut.alive_hv)={vdd} v(xdut.en_hv)={vdd} v(xdut.enb_hv)=0
 .nodeset v(xdut.boost_hv)=0 v(xdut.boostb_hv)={vdd}
 .nodeset v(xdut.xstart.done)={vdd} v(xdut.xstart.doneb)=0 v(xdut.xstart.u)={vdd} v(xdut.xstart.ub)=0
 
 * start c1 and c2 near the cascodes' sources
-* The off dummies on c1 make Newton iteration throw it tens of volts away
-* from any start that leaves it free.
 .nodeset v(xdut.xcore.c1)=1.21 v(xdut.xcore.c2)=1.21 v(xdut.n1)={vdd-0.8} v(xdut.n2)={vdd-0.8}

@@ -145,7 +145,9 @@ the schematics (see the crossings document).
      - The 56 dummies on c1 have base and emitter at AVSS, so their VCE of 1.22 to 1.29 V exceeds 1.2 V, and
        ``vce_max_v`` reads Q1 and Q2 only.
      - high
-     - The dummies' base and emitter sit on e, and ``vce_max_v`` is the largest VCE over every npn13G2.
+     - The dummies first had base and emitter on e; they now run as one diode on dd (collector and base
+       together, emitter on AVSS, see RC-4), so their VCE is zero. ``vce_max_v`` is the largest VCE over
+       every npn13G2.
      - wake bench at 3.6 V (``vce_max``)
    * - RC-3
      - The DC PSRR is 41.9 dB at ss, 2.7 V, 105 C with wcs passives, and the rejection at 100 kHz is 15 to
@@ -158,12 +160,18 @@ the schematics (see the crossings document).
      - The static benches need 3000 Newton steps, fail gmin and source stepping at some corners, and fall back
        to a transient operating point that can end in a wrong state.
      - high
-     - Partly mended. c1, c2, n1 and n2 start near their working levels, because the off dummies on c1
-       throw Newton iteration far off, and a run whose operating point falls back to a transient fails. On
-       the extracted netlists no operating point is found, so the sign-off stops these benches after one or
-       two minutes.
-     - psrr, loop and trim benches (``op_fallbacks`` printed, and a fallback voids the run); the remaining
-       misses are listed in ``signoff/pending``
+     - Partly mended. Cause found: an npn13G2 with its base-emitter junction below about 0.25 V keeps
+       ngspice's Newton iteration from converging (a one-transistor deck shows it), so the 56 off dummies
+       left every operating point to gmin stepping, which failed at random. The dummies now run as one diode
+       on dd with 0.5 uA from the bias, the 3000 Newton steps are gone, and a run whose operating point falls
+       back to a transient fails. With the amplifier extracted the loop bench converges at every corner
+       (leywake_amp configuration passes). Still failing: the whole circuit with the three blocks
+       extracted, where the drawn blocks' rppd chains that carry no DC current read as singular in gmin
+       stepping, and some corners of the whole-circuit static benches on the schematic; the sign-off stops
+       those benches after one or two minutes.
+     - loop bench of the leywake_amp configuration (``phase_margin_core``, ``op_fallbacks``); psrr, loop and
+       trim benches (``op_fallbacks`` printed, and a fallback voids the run); the remaining misses are
+       listed in ``signoff/pending``
    * - RC-5
      - The amplifier carries about 25 devices of start-up help and a second ramp detector, and vbg peaks at
        1.43 V during a wake at typical.

@@ -184,13 +184,32 @@ Temperature sweeps that fell back
 Operating points that Newton iteration cannot find
    The static benches fell back to a transient operating point at some corners, and the fallback is not
    safe. At slow_cold it gave a DC PSRR of 38.0 dB in a development run of the psrr bench on the schematic,
-   against 51.8 dB from the converged operating point of the same deck. With every other node held at its solution, Newton iteration threw c1 above 10 V and never
-   returned, while c2 converged in 15 steps. The two differ only in the 56 off dummies on c1, and a small
-   deck of the cascode, Q1 and the dummies reproduces it. Removing the start-up block, the boost, the CDAC or
-   the shifters, ideal resistors in place of every rppd, and a resistor of 1 TOhm from every node to ground
-   did not help on their own. Node sets on c1, c2, n1 and n2 now
-   let slow_cold converge by Newton iteration, on the schematic and extracted (psrr bench, 51.8 dB). At
-   typical and fast_hot the schematic still falls back at times, and on the extracted netlists the
-   operating point is not found there: the drawn npn13G2 devices carry the kit's
-   self-heating, which gives ngspice a NaN temperature in the first iterations, and the resistor chains of
-   the drawn blocks read as singular. Those runs fail, and the rows they feed are listed in the pending list.
+   against 51.8 dB from the converged operating point of the same deck. With every other node held at its
+   solution, Newton iteration threw c1 above 10 V and never returned, while c2 converged in 15 steps. The
+   two differ only in the 56 off dummies on c1. Node sets on c1, c2, n1 and n2 let slow_cold converge, but
+   typical and fast_hot still fell back, and with the amplifier extracted all ten operating points of the
+   loop bench at typical fell back (leywake_amp configuration, CI run of cedf173).
+
+   Cause: a single npn13G2 whose base-emitter junction sits below about 0.25 V keeps ngspice's Newton
+   iteration from converging, whatever its collector voltage (0.4 to 2 V tried) and even with all its
+   terminals at AVSS; at 0.25 V and above it converges. In a development copy of the kit's model, setting
+   the quasi-saturation resistance rci to zero, vo to zero or hrcf to 1 each makes it converge, so the
+   trouble lies in the VBIC quasi-saturation branch as ngspice evaluates it, not in the deck's tolerances
+   (a tolerance of 0.5 and 20000 steps fail too). Every off dummy therefore left the operating point to gmin
+   stepping, which each of its steps must converge as well, and that failed at random. Fix: the 56 dummies
+   are one diode on a new net dd, collector and base together and emitter on AVSS, fed 0.5 uA from pb by
+   the bias block, so each sits near 0.5 V at typical; the allowance of 3000 Newton steps is gone. With
+   that, the loop bench of the leywake_amp configuration (amplifier extracted) converges at all three
+   corners by Newton iteration or ngspice's default gmin stepping, in 34 s for all three, and the
+   configuration passes.
+
+   Still open: on the whole circuit with the three blocks extracted, gmin and source stepping still fail.
+   The singular nodes that ngspice names are the inner nodes of rppd chains that carry no DC current and
+   end at a high-impedance node: the zero resistor from o1 to the Miller capacitor, the start-up's rck chain
+   from o1 and its rk chain from g to an off PMOS. Drawn, those chains are 5, 4 and 20 units in series where
+   the schematic has 1, 1 and 4. Splitting the rk chain of the schematic start-up into its drawn 20 units
+   is enough to make the schematic fail in the same way, and merging the extracted rck chain back into one
+   device, or holding k2 at g with a switch, only moves the singular node to the next chain. On the
+   schematic the whole-circuit static benches also still fall back at some corners (tt and slow_cold in the
+   trim bench, slow_cold in the loop bench, ss, 2.7 V, 105 C in the psrr bench). Those runs fail, and the
+   rows they feed are listed in the pending list.

@@ -30,9 +30,10 @@ DDDDDDDDDDDDDDDD
 """
 NPN_PITCH = (6.3, 6.71)        # Activ rings of neighbours merge into one tie
 NPN_RING = (-3.15, -3.13, 3.15, 3.58)
-NPN_NETS = {"1": ("c1", "vb", "e"), "2": ("c2", "vb", "e2"), "D": ("c1", "e", "e")}
-COLUMN_NETS = ["e", "c1", "vb", "c2", "e2"]
-COLUMN_SLOTS = [-4.6, -3.8, -3.0, -2.2, -1.4]   # M3 lines left of each column centre
+# A dummy is a diode on dd, its emitter tied to the ring beside it.
+NPN_NETS = {"1": ("c1", "vb", "e"), "2": ("c2", "vb", "e2"), "D": ("dd", "dd", None)}
+COLUMN_NETS = ["e", "c1", "vb", "c2", "e2", "dd"]
+COLUMN_SLOTS = [-4.6, -3.8, -3.0, -2.2, -1.4, -0.45]   # M3 lines of each column, from its centre
 
 # rppd units
 UNIT = {"w": "0.5u", "l": "24u", "b": 0}
@@ -50,8 +51,8 @@ WIRE = 0.3
 LINE = 0.38
 SPINE_PITCH = 0.9
 SPINE_NETS = ["AVSS", "AVDD", "vbg", "vb", "e", "e2", "c1", "c2", "n1", "n2", "g",
-              "t3", "t2", "t1", "t0", "short3", "short2", "short1", "short0"]
-PORTS = ["AVDD", "AVSS", "vbg", "g", "n1", "n2", "short0", "short1", "short2", "short3"]
+              "t3", "t2", "t1", "t0", "short3", "short2", "short1", "short0", "dd"]
+PORTS = ["AVDD", "AVSS", "vbg", "g", "n1", "n2", "short0", "short1", "short2", "short3", "dd"]
 PROBES = ["c1", "c2", "e", "e2", "vb"]
 GUARD = 0.6
 
@@ -133,6 +134,19 @@ def kit_npn(layout):
     return npn
 
 
+def dummy(drawing, x, y, ring):
+    """Collector and base of a dummy to the dd line, emitter to the ring's M1 on its left."""
+    dd = x + COLUMN_SLOTS[COLUMN_NETS.index("dd")]
+    drawing.via1(x - 0.78, y + 1.14)
+    drawing.box(M2, x - 0.93, y + 1.03, dd + 0.2, y + 1.26)
+    drawing.via2(dd, y + 1.14)
+    drawing.via1(x - 0.73, y - 1.135)
+    drawing.box(M2, x - 0.93, y - 1.25, dd + 0.2, y - 1.02)
+    drawing.via2(dd, y - 1.135)
+    drawing.box(M2, ring - 0.2, y - 0.15, x - 0.9, y + 0.15)
+    drawing.via1(ring, y)
+
+
 def npn_array(drawing, spine, x0, y0):
     """128 npn13G2 with contacted rings, column lines and buses. Returns the top bus and the ring grid."""
     rows = [line for line in NPN_MAP.split() if line][::-1]
@@ -146,6 +160,9 @@ def npn_array(drawing, spine, x0, y0):
         for j, kind in enumerate(row):
             x, y = centre(i, j)
             drawing.place(npn, x, y)
+            if kind == "D":
+                dummy(drawing, x, y, x0 + NPN_RING[0] + j * pitch_x + (0.25 if j == 0 else 0.0))
+                continue
             collector, base, emitter = (COLUMN_SLOTS[COLUMN_NETS.index(net)] + x for net in NPN_NETS[kind])
             drawing.via1(x - 0.78, y + 1.14)
             drawing.box(M2, collector - 0.2, y + 1.03, x - 0.63, y + 1.26)
@@ -175,7 +192,7 @@ def npn_array(drawing, spine, x0, y0):
 
     # Run the column lines to buses below (base and emitters) and above (collectors)
     below = {net: y_edges[0] - 1.2 - k * TRACK_PITCH for k, net in enumerate(["vb", "e", "e2"])}
-    above = {net: y_edges[-1] + 1.2 + k * TRACK_PITCH for k, net in enumerate(["c1", "c2"])}
+    above = {net: y_edges[-1] + 1.2 + k * TRACK_PITCH for k, net in enumerate(["c1", "c2", "dd"])}
     low, high = y0 - pitch_y / 2, y0 + (len(rows) - 0.5) * pitch_y
     for j in range(columns):
         for net, slot in zip(COLUMN_NETS, COLUMN_SLOTS):
