@@ -72,6 +72,11 @@ xrl2_32 l2_31 n2 AVSS rppd w=0.5u l=24u
 xmc1 n1 g c1 AVSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 xmc2 n2 g c2 AVSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 
+* Balance c1 against the 56 extra collectors on c2
+* With equal capacitance on c1 and c2, g moving the cascode sources during a wake
+* gives no differential current at n1, n2. Top plate on AVSS.
+xcb1 AVSS c1 cap_cmim w=9u l=9u ; 120 fF, 56 collectors of about 2.1 fF at 1.2 V
+
 * Place Q1, eight devices
 * selft=0 on every npn13G2, because self-heating at a few uA is far below a mK.
 xq1_1 c1 vb e AVSS npn13G2 Nx=1 selft=0

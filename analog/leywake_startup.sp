@@ -37,7 +37,7 @@ xrs_4 rs_3 AVSS AVSS rppd w=0.5u l=270u
 * Sense a fast AVDD ramp
 * The kick waits until AVDD stops rising, because the bias lags a fast ramp and
 * the loop alone cannot hold vbg against the supply slewing o1 through Cc.
-xcr AVDD ramp cap_cmim w=26u l=26u
+xcr AVDD ramp cap_cmim w=37u l=37u ; 2 pF into 0.29 MOhm: 0.6 V at 1 V/us, so it trips below o1's slew of about 1.2 V/us
 xrr_1 ramp rr_1 AVSS rppd w=0.5u l=288u
 xrr_2 rr_1 AVSS AVSS rppd w=0.5u l=288u
 xmrp steady ramp AVDD AVDD sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u

@@ -183,10 +183,11 @@ the schematics (see the crossings document).
      - An AVDD step from 2.7 to 3.6 V in 100 ns lifts vbg to 1.85 V and VREF to 1.50 V, and ramps between 1.2
        and 2.5 V/us are not covered.
      - high
-     - Not mended after three attempts (see the design failures). The step and 2 us and 4 us ramps are in
-       the startup bench, which prints the peaks. With the core and start-up extracted, the 2 us ramp at
-       fast_hot takes 2.52 us to start, with vbg at 1.97 V and VREF at 1.51 V, so the startup row misses
-       there.
+     - Not mended after four attempts (see the design failures). The last one doubled the ramp detector's
+       capacitor, so that it trips near 1 V/us: the 2 us ramp is now covered and the step's peaks are
+       lower, but with the three blocks extracted the 4 us ramp at fast_hot misses the startup row and the
+       project's own row vref_peak. The step and the 2 us and 4 us ramps are in the startup bench, which
+       prints the peaks.
      - startup bench (``step_recovery_us``, ``vbg_peak_v``, the project's own row ``vref_peak``); listed in
        ``signoff/pending``
    * - RC-7

@@ -98,6 +98,14 @@ AVDD step while enabled
    the core and the start-up extracted, it lifts vbg to 1.97 V and the core takes 2.52 us to settle, against
    the 2 us start-up limit (startup bench in the CI run of the README's results table).
 
+   A fourth attempt raised the ramp detector's capacitor from 26 to 37 um a side (1 to 2 pF), so that its
+   node reaches 0.6 V at 1 V/us instead of 0.3 V and it trips below o1's slew. In a development run of the
+   startup bench at fast_hot with the three blocks extracted, the 2 us ramp then started in 1.42 us with vbg
+   at 1.47 V, and the step lifted VREF to 1.48 V instead of 1.56 V and vbg to 1.52 V instead of 1.77 V. The
+   gap moved to the 4 us ramp, 0.9 V/us, which took 2.51 us to start with vbg at 1.83 V and VREF at 1.63
+   V. A still larger capacitor would hold the detector longer after every fast ramp, and the 1 us ramp
+   already takes 1.48 us there, so the 2 pF stands and the case stays open.
+
 Buffer and boost
 ----------------
 
@@ -213,3 +221,11 @@ Operating points that Newton iteration cannot find
    schematic the whole-circuit static benches also still fall back at some corners (tt and slow_cold in the
    trim bench, slow_cold in the loop bench, ss, 2.7 V, 105 C in the psrr bench). Those runs fail, and the
    rows they feed are listed in the pending list.
+
+Wake-up slowed by taking the dummies off c1
+   With the dummies moved from c1 to their own diode (see the entry above), c1 lost about 120 fF of
+   collector capacitance that c2 still has from its 56 extra collectors. When g jumps during a wake the
+   cascode sources follow it, and the unequal charge gives a differential kick at n1 and n2. Wake-up at
+   fast_hot grew from 1.79 to 1.98 us on the schematic (wake bench) and from 3.08 to 3.81 us with the three
+   blocks extracted (CI run of 4a363f3). Fixed with a 9 by 9 um MIM from c1 to AVSS beside the array, which
+   brings the schematic back to 1.77 us at fast_hot (development run of the wake bench).

@@ -15,6 +15,7 @@ FIXED_CELLS = os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 # layers
 ACTIV, PSD, CONT, POLY = (1, 0), (14, 0), (6, 0), (5, 0)
 M1, VIA1, M2, VIA2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, M4, VIA4, M5, TOP_VIA1, TM1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
 M3_LABEL = (30, 25)
 
 # npn13G2 array: Q1 (1), Q2 (2) and dummies (D), rows from the bottom
@@ -41,6 +42,10 @@ UNIT_LENGTH = 24.0
 UNIT_PITCH = 1.4
 END_DUMMIES = 2
 
+# c1's balance capacitor, beside the array's top right corner
+BALANCE = {"w": "9u", "l": "9u"}
+BALANCE_GAP = 4.0
+
 # MOS
 CASCODE = {"w": "2u", "l": "1u", "ng": 1}
 SWITCH = {"w": "60u", "l": "0.5u", "ng": 6}
@@ -64,6 +69,10 @@ class Drawing:
     def box(self, layer, x1, y1, x2, y2):
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.cell.shapes(self.layout.layer(*layer)).insert(box)
+
+    def pcell_cmim(self, x, y):
+        child = self.layout.create_cell("cmim", "SG13_dev", BALANCE)
+        self.place(child, x, y)
 
     def place(self, child, x, y):
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
@@ -90,6 +99,17 @@ class Drawing:
         self.box(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.via2(x, y)
         self.box(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def tower(self, x, y, metals):
+        """Cuts and pads through the listed metals, lowest first."""
+        pads = {M1: 0.4, M2: 0.4, M3: 0.4, M4: 0.4, M5: 0.62, TM1: 1.64}
+        cuts = {(M1, M2): (VIA1, 0.19), (M2, M3): (VIA2, 0.19), (M3, M4): (VIA3, 0.19),
+                (M4, M5): (VIA4, 0.19), (M5, TM1): (TOP_VIA1, 0.42)}
+        for metal in metals:
+            self.box(metal, x - pads[metal] / 2, y - pads[metal] / 2, x + pads[metal] / 2, y + pads[metal] / 2)
+        for low, high in zip(metals, metals[1:]):
+            cut, size = cuts[(low, high)]
+            self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def contacts(self, x1, y1, x2, y2, pitch=0.9):
         """A row or column of contacts along a box's centre line."""
@@ -204,7 +224,14 @@ def npn_array(drawing, spine, x0, y0):
     for net, y in {**below, **above}.items():
         spine.feed(net, last, y)
 
-    return max(above.values()), x_edges, y_edges
+    return max(above.values()), x_edges, y_edges, last, above["c1"]
+
+
+def balance_cap(drawing, last, x, c1_bus):
+    """The MIM on c1: its bottom plate fed from the end of the c1 bus, its top plate left for AVSS."""
+    drawing.pcell_cmim(x, c1_bus - 0.2)
+    drawing.hwire(M2, last, x + 1.0, c1_bus)
+    drawing.tower(x + 1.0, c1_bus, [M2, M3, M4, M5])
 
 
 def chain(name, nodes, parallel=1):
@@ -407,7 +434,10 @@ def main(path):
     print("leywake_core: resistor row")
     resistor_top = resistor_array(drawing, spine, x0, 0.0)
     print("leywake_core: npn13G2 array")
-    npn_top, x_edges, y_edges = npn_array(drawing, spine, x0 + 6.0, resistor_top + 6.0)
+    npn_top, x_edges, y_edges, last, c1_bus = npn_array(drawing, spine, x0 + 6.0, resistor_top + 6.0)
+    print("leywake_core: balance capacitor on c1")
+    cap_x = x_edges[-1] + BALANCE_GAP
+    balance_cap(drawing, last, cap_x, c1_bus)
     print("leywake_core: cascodes and trim switches")
     mos_row(drawing, spine, x0 + 4.0, npn_top + 4.0, npn_top + 16.0)
     spine.draw()
@@ -418,6 +448,12 @@ def main(path):
     guard_ring(drawing, ring)
     drawing.stack(spine.x["AVSS"], ring[1] + GUARD / 2)
     drawing.vwire(M3, spine.x["AVSS"], ring[1] + GUARD / 2, min(spine.ends["AVSS"]), LINE)
+
+    # Tie the balance capacitor's top plate to the guard ring above it
+    strap_x = cap_x + 4.5
+    drawing.box(TM1, strap_x - 0.82, c1_bus + 4.0, strap_x + 0.82, ring[3] - GUARD / 2)
+    drawing.tower(strap_x, ring[3] - GUARD / 2 - 0.5, [M1, M2, M3, M4, M5, TM1])
+    drawing.box(M1, strap_x - 0.2, ring[3] - GUARD / 2 - 0.7, strap_x + 0.2, ring[3] - GUARD / 2)
 
     # Strap the npn13G2 ring grid to the guard ring
     for y in y_edges[::2]:

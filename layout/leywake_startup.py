@@ -84,7 +84,7 @@ PMOS = [
 CHAINS = [("AVSS", "sn", 20, 54.0), ("AVSS", "ramp", 12, 48.0), ("k2", "g", 20, 48.0), ("o1", "rck_2", 4, 16.0)]
 BAR_W = 0.5
 BAR_PITCH = 1.4
-RAMP_CAP = {"w": "26u", "l": "26u"}
+RAMP_CAP = {"w": "37u", "l": "37u"}
 
 PORTS = ["AVDD", "AVSS", "en", "enb", "pb", "g", "o1", "vbg", "n1", "n2", "alive"]
 PROBES = ["done", "doneb", "kickb", "u", "ub"]
@@ -374,7 +374,7 @@ def main(path):
     supply_x = right + 2.5
     d.via(supply_x, ntap_y + 0.5, M1, TM1)
     d.metal(TM1, supply_x - 0.82, ntap_y + 0.5, supply_x + 0.82, bars_y + 2.0)
-    width = cap_x + 26.6
+    width = cap_x + float(RAMP_CAP["w"].rstrip("u")) + 0.6
 
     # M3 columns from the lowest track of each net to its highest, or to its resistor head
     print(f"leywake_startup: {len(columns)} columns")
