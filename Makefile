@@ -53,7 +53,7 @@ signoff: $(LIBRARY) $(LAYOUTS)
 
 # each block's shortest bench at the crossings of the specification's ranges, from the schematics
 # The longest benches come first, so that make -j starts them early.
-CROSSING_BENCHES := loop startup psrr burst wake
+CROSSING_BENCHES := loop loop_boost startup psrr burst wake
 CROSSING_CORNERS := slow_cold slow_hot_low fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%))
 .PHONY: $(CROSSING_RUNS)

@@ -198,8 +198,10 @@ the schematics (see the crossings document).
    * - RC-8
      - The loop that holds x through M2 while BOOST is high is checked by no bench.
      - medium
-     - The loop bench breaks it at M2's drain switch.
-     - loop bench (the project's own row ``phase_margin_boost``)
+     - The loop_boost bench breaks it at M2's drain switch, parsed with BOOST high so that its node sets
+       start the boost's state (inside the loop bench, after the other cases, its operating point fell back
+       to a transient at slow_cold).
+     - loop_boost bench (the project's own row ``phase_margin_boost``)
    * - RC-9
      - No bench runs a second boost onto a charged VREF.
      - medium

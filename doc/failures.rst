@@ -229,3 +229,12 @@ Wake-up slowed by taking the dummies off c1
    fast_hot grew from 1.79 to 1.98 us on the schematic (wake bench) and from 3.08 to 3.81 us with the three
    blocks extracted (CI run of 4a363f3). Fixed with a 9 by 9 um MIM from c1 to AVSS beside the array, which
    brings the schematic back to 1.77 us at fast_hot (development run of the wake bench).
+
+Boost hold loop that lost its operating point after the other cases
+   With the balance capacitor in, the loop bench's last two operating points, those of the loop that holds x
+   during the boost, fell back to a transient at slow_cold with the amplifier extracted (leywake_amp
+   configuration), while the same circuit parsed with BOOST high converged by Newton iteration at once. The
+   boost's node sets are written with the parameter boosting, which the bench raised only after parsing;
+   that they kept their first values is the likely cause, not shown.
+   Fixed by moving that loop into its own bench, loop_boost, which is parsed with BOOST high; it converges at
+   every corner on the schematic.

@@ -1,0 +1,63 @@
+* Leywake loop benches: the blocks as the top level wires them, with a probe in each loop
+* The including deck sets vdd, dvdd, the probe levels, load and boosting.
+
+vavdd AVDD 0 {vdd}
+vdvdd DVDD 0 {dvdd}
+ven en_src 0 {dvdd}
+ren en_src EN 1k
+vbst bst_src 0 {dvdd*boosting}
+rbst bst_src BOOST 1k
+rtr0 0 TRIM0 1k
+rtr1 0 TRIM1 1k
+rtr2 0 TRIM2 1k
+vtr3 tr3_src 0 {dvdd}
+rtr3 tr3_src TRIM3 1k
+
+* the blocks as the top level wires them, with a probe in each loop
+xen  DVDD AVDD 0 EN en_hv enb_hv leywake_shifter_up
+xbst DVDD AVDD 0 BOOST boost_hv boostb_hv leywake_shifter_up
+xtr0 DVDD AVDD 0 TRIM0 trim0_hv short0 leywake_shifter_up
+xtr1 DVDD AVDD 0 TRIM1 trim1_hv short1 leywake_shifter_up
+xtr2 DVDD AVDD 0 TRIM2 trim2_hv short2 leywake_shifter_up
+xtr3 DVDD AVDD 0 TRIM3 trim3_hv short3 leywake_shifter_up
+xcore  AVDD 0 vbg g n1 n2 short0 short1 short2 short3 dd leywake_core
+xamp   AVDD 0 en_hv enb_hv pb n1 n2 o1 vbg_amp leywake_amp
+xbias  AVDD 0 en_hv enb_hv g pb dd leywake_bias
+xstart AVDD 0 en_hv enb_hv pb g o1 vbg n1 n2 alive_hv leywake_startup
+xbuf   AVDD 0 en_hv enb_hv boost_hv boostb_hv pb vbg g vref_sense VREF bx bx_sense leywake_buffer
+xboost AVDD 0 boost_hv g VREF leywake_boost
+xdecap VREF 0 leywake_decap
+cw_vbg  vbg  0 20f
+cw_g    g    0 20f
+cw_pb   pb   0 30f
+cw_vref VREF 0 50f
+
+* reference loop broken at the amplifier's output, buffer loop at M1's source,
+* and the loop that holds x during the boost at M2's drain switch
+vcore vbg vbg_amp DC 0 AC {core_v}
+icore 0 vbg DC 0 AC {core_i}
+vbuffer vref_sense VREF DC 0 AC {buffer_v}
+ibuffer 0 vref_sense DC 0 AC {buffer_i}
+vboost bx_sense bx DC 0 AC {boost_v}
+iboost 0 bx_sense DC 0 AC {boost_i}
+
+* CDAC at its lightest (bottom plates at AVSS) or heaviest (all at VREF), top plate held
+vgate gate_src 0 {1.2*load}
+rgate gate_src bits 1k
+vsamp samp_src 0 1.2
+rsamp samp_src samp 1k
+xcdac VREF 0 top samp bits bits bits bits bits bits bits bits bits bits cdac
+rtop top 0 1k
+
+* start the CDAC's switches where the load puts them
+.nodeset v(xcdac.p0)={1.2*load} v(xcdac.n0)={1.2-1.2*load} v(xcdac.p1)={1.2*load} v(xcdac.n1)={1.2-1.2*load} v(xcdac.p2)={1.2*load} v(xcdac.n2)={1.2-1.2*load} v(xcdac.p3)={1.2*load} v(xcdac.n3)={1.2-1.2*load} v(xcdac.p4)={1.2*load} v(xcdac.n4)={1.2-1.2*load} v(xcdac.p5)={1.2*load} v(xcdac.n5)={1.2-1.2*load} v(xcdac.p6)={1.2*load} v(xcdac.n6)={1.2-1.2*load} v(xcdac.p7)={1.2*load} v(xcdac.n7)={1.2-1.2*load} v(xcdac.p8)={1.2*load} v(xcdac.n8)={1.2-1.2*load} v(xcdac.p9)={1.2*load} v(xcdac.n9)={1.2-1.2*load}
+
+* start in the live state, as the static benches do
+.nodeset v(vbg)=1.2 v(vbg_amp)=1.2 v(g)=2.2 v(pb)={vdd-1.2} v(VREF)=1.2 v(vref_sense)=1.2
+.nodeset v(xstart.kickb)={vdd} v(alive_hv)={vdd} v(en_hv)={vdd} v(enb_hv)=0
+.nodeset v(boost_hv)={vdd*boosting} v(boostb_hv)={vdd-vdd*boosting}
+.nodeset v(xstart.done)={vdd} v(xstart.doneb)=0 v(xstart.u)={vdd} v(xstart.ub)=0
+
+* start c1 and c2 near the cascodes' sources, as the static benches do
+.nodeset v(xcore.c1)=1.21 v(xcore.c2)=1.21 v(n1)={vdd-0.8} v(n2)={vdd-0.8}
+

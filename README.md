@@ -38,51 +38,54 @@ at AVSS and o1 and pb at AVDD, so every wake starts from the same state however 
 ## Results
 
 The schematic columns come from `signoff sim signoff/leywake.toml wake burst off trim psrr loop startup
---schematic --samples 0`, run on 25 December 2026 on the circuits of this commit (transistors with estimated
-wire loads everywhere). The extracted columns come from the CI run of 25 December 2026 on a clean clone of
-commit cedf173, whose circuits, benches and configurations this commit keeps (`make test`, whose `signoff
-run signoff/leywake.toml` simulates the core, the amplifier and the start-up from their extracted layouts).
-That run took 36 minutes on 8 cores. Both run every bench at the mid trim code at tt (3.3 V, 27 C),
-slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the worst
-column gives the worst of the three. A figure from a run whose operating point fell back to a transient is
-void. "Not found" marks a run that found no operating point before the sign-off stopped it, and "crashed"
-one that ngspice aborted. The static benches of the schematic run still allowed 3000 Newton steps in gmin
-stepping too, which the committed benches leave at ngspice's default. The sign-off writes its own table to
-`build/signoff/leywake/spec/table.md`.
+--schematic --samples 0` and `signoff sim signoff/leywake.toml loop_boost --schematic`, run on 26 December
+2026 on the circuits of this commit (transistors with estimated wire loads everywhere). The extracted columns
+come from the CI run of 26 December 2026 on a clean clone of commit 38c348e, whose circuits this commit keeps
+(`make test`, whose `signoff run signoff/leywake.toml` simulates the core, the amplifier and the start-up from
+their extracted layouts); this commit only moved the boost's hold loop from the loop bench into a bench of
+its own. Both run every bench at the mid trim code at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs
+passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the worst column gives the worst of the three.
+"Not found" marks a run that found no operating point before the sign-off stopped it, and "stopped" a run
+that did not finish within the bench's time limit; a run whose operating point falls back to a transient
+fails. The sign-off writes its own table to `build/signoff/leywake/spec/table.md`.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
 |---|---|---|---|---|---|---|
-| VREF at READY | 1.176 to 1.224 V | 1.1959 V | 1.1885 V (fast_hot) | 1.1958 V | 1.1885 V (fast_hot) | wake |
-| Wake-up to 1 mV of final, from EN | 5 us | 1.86 us | 2.26 us (slow_cold) | 2.15 us | 3.08 us (fast_hot) | wake |
-| Wake-up, 10 mismatch samples at tt | 5 us | not run | | | 2.21 us (sample 10) | wake |
-| VREF after READY, distance from final | 1 mV | 0.1 nV | 15 nV (slow_cold) | 0.13 uV | 6.6 uV (fast_hot) | wake |
-| vbg when EN rises | | -0.2 uV | -1.3 uV (fast_hot) | -0.2 uV | -2.3 uV (fast_hot) | wake |
-| VREF at the end of the boost | | 1.150 V | 1.123 V (slow_cold) | 1.152 V | 1.113 V (fast_hot) | wake |
-| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 0.859 V | 0.967 V (slow_cold) | 0.831 V | 0.954 V (slow_cold) | wake |
-| VREF at bit decisions, from static | 0.5 mV | 0.037 mV | 0.060 mV (slow_cold) | 0.114 mV | 0.172 mV (fast_hot) | burst |
-| Supply current during conversion | 180 uA at tt | 87.7 uA | | 87.7 uA | | burst |
-| VREF error after trim | 0.3 % | void | void | not found | not found | trim |
-| Temperature coefficient after trim | 50 ppm/C | void | void | not found | not found | trim |
-| DC PSRR | 45 dB | void | 51.8 dB (slow_cold) | not found | 51.8 dB (slow_cold) | psrr |
-| PSRR at 100 kHz | reported | void | 16.6 dB (slow_cold) | not found | 16.3 dB (slow_cold) | psrr |
-| Phase margin, reference loop | 45 deg | void | 76.5 deg (fast_hot) | not found | not found | loop |
-| Phase margin, buffer loop, CDAC lightest and heaviest | 45 deg | void | 54.7 deg (fast_hot) | not found | not found | loop |
-| Phase margin, x held through M2 during the boost | 45 deg | void | 93.8 deg (slow_cold) | not found | not found | loop |
-| Start-up, worst case of the bench | 2 us | 0.98 us | 1.63 us (slow_cold), fast_hot crashed | 1.44 us | 2.52 us (fast_hot) | startup |
-| Start-up, 10 mismatch samples at tt | 2 us | not run | | | 1.49 us (sample 6) | startup |
-| VREF peak: start-up cases, AVDD step, second boost | 1.6 V | 1.506 V | 1.506 V (tt), fast_hot crashed | 1.538 V | 1.556 V (fast_hot) | startup |
-| vbg peak in the same cases | | 1.79 V | 1.83 V (slow_cold) | 1.82 V | 1.97 V (fast_hot) | startup |
-| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV | | 1.20 us | 1.97 us (slow_cold) | 2.99 us | 3.66 us (fast_hot) | startup |
-| Powered-down current, never woken and after a wake | 200 nA at fast_hot | | 2.51 nA (fast_hot) | | 2.22 nA (fast_hot) | off |
+| VREF at READY | 1.176 to 1.224 V | 1.1959 V | 1.1887 V (fast_hot) | 1.1959 V | 1.1887 V (fast_hot) | wake |
+| Wake-up to 1 mV of final, from EN | 5 us | 1.85 us | 2.58 us (slow_cold) | 2.18 us | 3.12 us (fast_hot) | wake |
+| Wake-up, 10 mismatch samples at tt | 5 us | not run | | | 2.22 us (sample 1) | wake |
+| VREF after READY, distance from final | 1 mV | 1.7e-07 mV | 2.8e-05 mV (slow_cold) | 0.00018 mV | 0.0091 mV (fast_hot) | wake |
+| vbg when EN rises |  | -2.3e-07 V | -1.3e-06 V (fast_hot) | -1.7e-07 V | -2.2e-06 V (fast_hot) | wake |
+| VREF at the end of the boost |  | 1.150 V | 1.123 V (slow_cold) | 1.151 V | 1.108 V (fast_hot) | wake |
+| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 0.899 V | 0.997 V (slow_cold) | 0.830 V | 0.946 V (slow_cold) | wake |
+| VREF at bit decisions, from static | 0.5 mV | 0.024 mV | 0.043 mV (slow_cold) | 0.121 mV | 0.181 mV (fast_hot) | burst |
+| Supply current during conversion | 180 uA at tt | 88.3 uA | | 88.3 uA | | burst |
+| VREF error after trim | 0.3 % | stopped | stopped | not found | not found | trim |
+| Temperature coefficient after trim | 50 ppm/C | stopped | stopped | not found | not found | trim |
+| DC PSRR | 45 dB | 93.7 dB | 51.8 dB (slow_cold) | not found | not found | psrr |
+| PSRR at 100 kHz | reported | 18.0 dB | 16.6 dB (slow_cold) | not found | not found | psrr |
+| Phase margin, reference loop | 45 deg | 87.5 deg | 78.4 deg (fast_hot) | not found | not found | loop |
+| Phase margin, buffer loop | 45 deg | 58.2 deg | 54.5 deg (fast_hot) | not found | not found | loop |
+| Phase margin, x held during the boost | 45 deg | 101.2 deg | 93.8 deg (slow_cold) | not found | not found | loop_boost |
+| Start-up, worst case of the bench | 2 us | 1.34 us | 1.98 us (slow_cold) | 1.47 us | 2.34 us (fast_hot) | startup |
+| Start-up, 10 mismatch samples at tt | 2 us | not run | | | 17.74 us (sample 8) | startup |
+| VREF peak, start-up cases, step and second boost | 1.6 V | 1.506 V | 1.506 V (tt) | 1.542 V | 1.551 V (fast_hot) | startup |
+| vbg peak, same cases |  | 1.69 V | 1.75 V (slow_cold) | 1.75 V | 1.82 V (slow_cold) | startup |
+| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | 1.06 us | 2.04 us (slow_cold) | 3.00 us | 3.53 us (fast_hot) | startup |
+| Powered-down current | 200 nA at fast_hot | | 2.52 nA (fast_hot) | | 2.23 nA (fast_hot) | off |
 
-The static benches (trim, psrr and loop) find no operating point on the extracted netlists except the psrr
-bench at slow_cold, and on the schematic their operating points fall back to a transient at some corners,
-so those rows are open in `signoff/pending` with their reasons. The extracted layout costs up to 1.3 us of
-wake-up (fast_hot), which leaves 1.9 us of margin to the 5 us limit. With EN high through a 2 us AVDD ramp
-at fast_hot, the extracted circuit takes 2.52 us to start, above the 2 us limit, and vbg peaks at 1.97 V. At ss, 2.7 V, 105 C with wcs passives the DC PSRR is 41.9 dB on the
-schematic (crossings run), below the specification's 45 dB. The stretch goal of a 2 us wake-up is missed at
-every corner. Every row that is not met, and every part that is not built yet, is listed in
-`signoff/pending`, which CI prints.
+The static benches (trim, psrr, loop and loop_boost) find no operating point with the three blocks extracted,
+so those rows are open in `signoff/pending` with their reasons. On the schematic every operating point of
+the psrr, loop and loop_boost benches converges now, while the trim bench's many operating points do not
+finish within its limit of one minute. With only the amplifier extracted, the loop bench converges at every
+corner and gives 80.2 / 86.9 / 72.0 deg for the reference loop at tt / slow_cold / fast_hot (leywake_amp
+configuration). The extracted layout costs up to 1.35 us of wake-up (fast_hot), which leaves 1.9 us of
+margin to the 5 us limit. With EN high through a 4 us AVDD ramp at fast_hot, the extracted circuit takes
+2.34 us to start, above the 2 us limit, and one of ten mismatch samples at tt starts only at AVDD 2.755 V on
+the 1 ms ramp, 17.7 us after AVDD passes 2.7 V. At ss, 2.7 V, 105 C with wcs passives the DC PSRR is 41.8 dB
+on the schematic (psrr bench, the project's own row psrr_dc_slow_hot), below the specification's 45 dB. The
+stretch goal of a 2 us wake-up is missed at every corner. Every row that is not met, and every part that is
+not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -163,7 +166,8 @@ at low supply, fast and hot at low supply, and passives against transistors), ou
 
     make -k -j 3 crossings
 
-The crossings document gives the figures of the last such run.
+The crossings document gives the figures of the last such run, made at commit 6541d7c, before the
+dummies, the balance capacitor and the ramp detector changed; it was not run again since.
 
 ## Files
 
