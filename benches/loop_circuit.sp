@@ -13,7 +13,7 @@ rtr2 0 TRIM2 1k
 vtr3 tr3_src 0 {dvdd}
 rtr3 tr3_src TRIM3 1k
 
-* the blocks as the top level wires them, with a probe in each loop
+* the blocks
 xen  DVDD AVDD 0 EN en_hv enb_hv leywake_shifter_up
 xbst DVDD AVDD 0 BOOST boost_hv boostb_hv leywake_shifter_up
 xtr0 DVDD AVDD 0 TRIM0 trim0_hv short0 leywake_shifter_up

@@ -167,8 +167,8 @@ the schematics (see the crossings document).
        back to a transient fails. With the amplifier extracted the loop bench converges at every corner
        (leywake_amp configuration passes). Still failing: the whole circuit with the three blocks
        extracted, where the drawn blocks' rppd chains that carry no DC current read as singular in gmin
-       stepping, and some corners of the whole-circuit static benches on the schematic; the sign-off stops
-       those benches after one or two minutes.
+       stepping, and the trim bench on the schematic, whose many operating points do not finish within its
+       one-minute limit; the sign-off stops those benches after one or two minutes.
      - loop bench of the leywake_amp configuration (``phase_margin_core``, ``op_fallbacks``); psrr, loop and
        trim benches (``op_fallbacks`` printed, and a fallback voids the run); the remaining misses are
        listed in ``signoff/pending``
@@ -185,8 +185,8 @@ the schematics (see the crossings document).
      - high
      - Not mended after four attempts (see the design failures). The last one doubled the ramp detector's
        capacitor, so that it trips near 1 V/us: the 2 us ramp is now covered and the step's peaks are
-       lower, but with the three blocks extracted the 4 us ramp at fast_hot misses the startup row and the
-       project's own row vref_peak. The step and the 2 us and 4 us ramps are in the startup bench, which
+       lower, but with the three blocks extracted the 4 us ramp at fast_hot misses the startup row (2.34 us);
+       the project's own row vref_peak is met (1.551 V there). The step and the 2 us and 4 us ramps are in the startup bench, which
        prints the peaks.
      - startup bench (``step_recovery_us``, ``vbg_peak_v``, the project's own row ``vref_peak``); listed in
        ``signoff/pending``

@@ -218,9 +218,11 @@ Operating points that Newton iteration cannot find
    the schematic has 1, 1 and 4. Splitting the rk chain of the schematic start-up into its drawn 20 units
    is enough to make the schematic fail in the same way, and merging the extracted rck chain back into one
    device, or holding k2 at g with a switch, only moves the singular node to the next chain. On the
-   schematic the whole-circuit static benches also still fall back at some corners (tt and slow_cold in the
-   trim bench, slow_cold in the loop bench, ss, 2.7 V, 105 C in the psrr bench). Those runs fail, and the
-   rows they feed are listed in the pending list.
+   schematic, before the balance capacitor of the next entry, the whole-circuit static benches still fell
+   back at some corners (tt and slow_cold in the trim bench, slow_cold in the loop bench, ss, 2.7 V, 105 C
+   in the psrr bench); with it, psrr, loop and loop_boost converge at every corner, while the trim bench
+   does not finish within its one-minute limit (schematic run of the README's results table). Those runs
+   fail, and the rows they feed are listed in the pending list.
 
 Wake-up slowed by taking the dummies off c1
    With the dummies moved from c1 to their own diode (see the entry above), c1 lost about 120 fF of
@@ -238,3 +240,11 @@ Boost hold loop that lost its operating point after the other cases
    that they kept their first values is the likely cause, not shown.
    Fixed by moving that loop into its own bench, loop_boost, which is parsed with BOOST high; it converges at
    every corner on the schematic.
+
+Start-up held off by one mismatch sample on a slow ramp (open)
+   In the CI run of 38c348e, mismatch sample 8 of the startup bench at tt, with the three blocks extracted,
+   kept the core at about a tenth of its current on the 1 ms AVDD ramp, with vbg near 0.65 V rising with
+   AVDD, and came up only at AVDD 2.755 V, 17.7 us after AVDD passed 2.7 V, against 2 us. The other nine
+   samples start within 1.48 us. The samples are new draws since devices were added in this work. The cause
+   is not found (the start-up's sense deciding done before the core is up is the first suspect), no repair
+   was tried, and the row is listed in the pending list.

@@ -168,7 +168,9 @@ def dummy(drawing, x, y, ring):
 
 
 def npn_array(drawing, spine, x0, y0):
-    """128 npn13G2 with contacted rings, column lines and buses. Returns the top bus and the ring grid."""
+    """128 npn13G2 with contacted rings, column lines and buses.
+
+    Returns the top bus, the ring grid, the last column's centre and the c1 bus."""
     rows = [line for line in NPN_MAP.split() if line][::-1]
     npn = kit_npn(drawing.layout)
     pitch_x, pitch_y = NPN_PITCH
