@@ -207,3 +207,9 @@ the schematics (see the crossings document).
      - medium
      - The startup bench re-enables 1 us after EN falls with the clock running.
      - startup bench (``vref_peak_reboost_v`` printed, the project's own row ``vref_peak``)
+   * - RC-10
+     - The counts are in CLK cycles and no CLK range is stated; at 40 MHz the boost lasts 0.3 us and READY
+       comes about 1.3 us after alive, before VREF has settled at slow_cold (worked by hand).
+     - medium
+     - Not mended yet: the CLK range and a READY floor that holds in time come with the sequencer's bench.
+     - none yet; listed in ``signoff/pending`` (``rc10_clk_range``)
