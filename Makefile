@@ -1,5 +1,6 @@
 # Leywake build, main job and tests
 
+SHELL   := /bin/bash
 NGSPICE ?= ngspice
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -25,7 +26,9 @@ typical: $(LIBRARY)
 	signoff sim signoff/leywake.toml wake --corner tt
 	signoff sim signoff/leywake.toml burst --corner tt
 
-test: pytest rules signoff
+# the four configurations run side by side, each line marked with its name
+test: pytest rules
+	$(MAKE) -j4 signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -45,15 +48,18 @@ rules: $(LAYOUTS)
 pictures: $(LAYOUTS)
 	$(KLAYOUT_PYTHON) layout/pictures.py $(LAYOUTS)
 
-signoff: $(LIBRARY) $(LAYOUTS)
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+CONFIG_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(CONFIG_RUNS)
+
+signoff: $(CONFIG_RUNS)
+
+$(CONFIG_RUNS): signoff-%: $(LIBRARY) $(LAYOUTS)
+	@echo "$*: signoff run signoff/$*.toml"
+	@set -o pipefail; signoff run signoff/$*.toml 2>&1 | sed -u 's/^/$*: /'
 
 # each block's shortest bench at the crossings of the specification's ranges, from the schematics
 # The longest benches come first, so that make -j starts them early.
-CROSSING_BENCHES := loop loop_boost startup psrr burst wake
+CROSSING_BENCHES := loop loop_boost startup supply psrr burst wake
 CROSSING_CORNERS := slow_cold slow_hot_low fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%))
 .PHONY: $(CROSSING_RUNS)

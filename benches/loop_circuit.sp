@@ -20,7 +20,7 @@ xtr0 DVDD AVDD 0 TRIM0 trim0_hv short0 leywake_shifter_up
 xtr1 DVDD AVDD 0 TRIM1 trim1_hv short1 leywake_shifter_up
 xtr2 DVDD AVDD 0 TRIM2 trim2_hv short2 leywake_shifter_up
 xtr3 DVDD AVDD 0 TRIM3 trim3_hv short3 leywake_shifter_up
-xcore  AVDD 0 vbg g n1 n2 short0 short1 short2 short3 dd leywake_core
+xwrap  AVDD 0 vbg g n1 n2 short0 short1 short2 short3 dd loop_core
 xamp   AVDD 0 en_hv enb_hv pb n1 n2 o1 vbg_amp leywake_amp
 xbias  AVDD 0 en_hv enb_hv g pb dd leywake_bias
 xstart AVDD 0 en_hv enb_hv pb g o1 vbg n1 n2 alive_hv leywake_startup
@@ -31,6 +31,12 @@ cw_vbg  vbg  0 20f
 cw_g    g    0 20f
 cw_pb   pb   0 30f
 cw_vref VREF 0 50f
+
+* the core one level down, as in the whole circuit, so that node sets reach
+* its extracted devices' inner nodes by the same names
+.subckt loop_core AVDD AVSS vbg g n1 n2 short0 short1 short2 short3 dd
+xcore AVDD AVSS vbg g n1 n2 short0 short1 short2 short3 dd leywake_core
+.ends loop_core
 
 * reference loop broken at the amplifier's output, buffer loop at M1's source,
 * and the loop that holds x during the boost at M2's drain switch
@@ -58,6 +64,19 @@ rtop top 0 1k
 .nodeset v(boost_hv)={vdd*boosting} v(boostb_hv)={vdd-vdd*boosting}
 .nodeset v(xstart.done)={vdd} v(xstart.doneb)=0 v(xstart.u)={vdd} v(xstart.ub)=0
 
+* start the amplifier near its working point, as the static benches do
+.nodeset v(o1)={vdd-1.46} v(xamp.oz)={vdd-1.46} v(xstart.rck_2)={vdd-1.46} v(xamp.d2)={vdd-1.45}
+.nodeset v(xamp.s1)={vdd-1.95} v(xamp.s2)={vdd-1.95} v(xamp.tail)={vdd-2.1} v(xamp.nb)=0.79
+.nodeset v(bx)=2.0 v(bx_sense)=2.0
+.nodeset v(xwrap.xcore.x203.t)=0 v(xwrap.xcore.x204.t)=0 v(xwrap.xcore.x205.t)=0 v(xwrap.xcore.x206.t)=0 v(xwrap.xcore.x207.t)=0 v(xwrap.xcore.x208.t)=0 v(xwrap.xcore.x209.t)=0
+.nodeset v(xwrap.xcore.x210.t)=0 v(xwrap.xcore.x211.t)=0 v(xwrap.xcore.x212.t)=0 v(xwrap.xcore.x213.t)=0 v(xwrap.xcore.x214.t)=0 v(xwrap.xcore.x215.t)=0 v(xwrap.xcore.x216.t)=0
+.nodeset v(xwrap.xcore.x217.t)=0 v(xwrap.xcore.x218.t)=0 v(xwrap.xcore.x219.t)=0 v(xwrap.xcore.x220.t)=0 v(xwrap.xcore.x221.t)=0 v(xwrap.xcore.x222.t)=0 v(xwrap.xcore.x223.t)=0
+.nodeset v(xwrap.xcore.x224.t)=0 v(xwrap.xcore.x225.t)=0 v(xwrap.xcore.x226.t)=0 v(xwrap.xcore.x227.t)=0 v(xwrap.xcore.x228.t)=0 v(xwrap.xcore.x229.t)=0 v(xwrap.xcore.x230.t)=0
+.nodeset v(xwrap.xcore.x231.t)=0 v(xwrap.xcore.x232.t)=0 v(xwrap.xcore.x233.t)=0 v(xwrap.xcore.x234.t)=0 v(xwrap.xcore.x235.t)=0 v(xwrap.xcore.x236.t)=0 v(xwrap.xcore.x237.t)=0
+.nodeset v(xwrap.xcore.x238.t)=0 v(xwrap.xcore.x239.t)=0 v(xwrap.xcore.x240.t)=0 v(xwrap.xcore.x241.t)=0 v(xwrap.xcore.x242.t)=0 v(xwrap.xcore.x243.t)=0 v(xwrap.xcore.x244.t)=0
+.nodeset v(xwrap.xcore.x245.t)=0 v(xwrap.xcore.x246.t)=0 v(xwrap.xcore.x247.t)=0 v(xwrap.xcore.x248.t)=0 v(xwrap.xcore.x249.t)=0 v(xwrap.xcore.x250.t)=0 v(xwrap.xcore.x251.t)=0
+.nodeset v(xwrap.xcore.x252.t)=0 v(xwrap.xcore.x253.t)=0 v(xwrap.xcore.x254.t)=0 v(xwrap.xcore.x255.t)=0 v(xwrap.xcore.x256.t)=0 v(xwrap.xcore.x257.t)=0 v(xwrap.xcore.x258.t)=0
+
 * start c1 and c2 near the cascodes' sources, as the static benches do
-.nodeset v(xcore.c1)=1.21 v(xcore.c2)=1.21 v(n1)={vdd-0.8} v(n2)={vdd-0.8}
+.nodeset v(xwrap.xcore.c1)=1.21 v(xwrap.xcore.c2)=1.21 v(n1)={vdd-0.8} v(n2)={vdd-0.8}
 

@@ -243,8 +243,8 @@ def op_fallbacks(log):
 # Command line: python3 -m benches.measure BENCH, in the run folder given by SIGNOFF_DIR
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("wake", "burst", "startup", "oplog"):
-        raise MeasureError("usage: python3 -m benches.measure wake|burst|startup|oplog")
+    if len(arguments) != 1 or arguments[0] not in ("wake", "burst", "startup", "supply", "oplog"):
+        raise MeasureError("usage: python3 -m benches.measure wake|burst|startup|supply|oplog")
     bench = arguments[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if bench == "oplog":
@@ -261,12 +261,14 @@ def main(arguments):
         figures = wake(read_table(folder / "wake.txt"))
     elif bench == "burst":
         figures = burst(read_table(folder / "burst.txt"), cdac.decision_times(), cdac.conversion_windows())
-    else:
+    elif bench == "startup":
         cases = {path.stem.removeprefix("startup_"): read_table(path) for path in sorted(folder.glob("startup_*.txt"))}
-        others = {name: read_table(folder / f"{name}.txt") for name in ("step", "reboost")}
         figures = startup(cases)
-        figures.update(peaks({**cases, **others}))
-        figures["step_recovery_us"] = step_recovery(others["step"])
+        figures.update(peaks(cases))
+    else:
+        cases = {name: read_table(folder / f"{name}.txt") for name in ("step", "reboost")}
+        figures = peaks(cases)
+        figures["step_recovery_us"] = step_recovery(cases["step"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -235,10 +235,9 @@ def test_a_missing_table_fails(tmp_path):
 
 def test_the_command_fails_without_its_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
-        measure.main(["wake"])
-    with pytest.raises(MeasureError):
-        measure.main(["bogus"])
+    for bench in ("wake", "startup", "supply", "bogus"):
+        with pytest.raises(MeasureError):
+            measure.main([bench])
 
 
 # Operating-point fallbacks
