@@ -10,25 +10,20 @@ the crossings configuration holds no rows and judges nothing.
 Running the crossings
 ---------------------
 
-Run them from the project's root with at most three simulations at once::
+Run them from the project's root::
 
     make -k -j 3 crossings
 
 The target builds the sequencer's co-simulation library first, then runs
 ``signoff sim crossings/leywake.toml BENCH --corner CORNER --out build/crossings/BENCH.CORNER -j 1`` for the
-benches startup, wake, loop, psrr and burst at each corner below. Each run prints its figures and keeps its
-deck and log under its own folder. A run that fails, times out or gives void figures makes the target fail,
-and ``-k`` lets the other runs finish. The configuration has no layout keys, so every figure comes from the
-schematics.
+benches startup, supply, wake, loop, loop_boost, psrr and burst at each corner below. Each run prints its
+figures and keeps its deck and log under its own folder. A run that fails, times out or gives void figures
+makes the target fail, and ``-k`` lets the other runs finish. The configuration has no layout keys, so every
+figure comes from the schematics.
 
-The run reported here started on 25 December 2026 at 18:23 UTC and ended at 19:12 UTC, at commit 6541d7c.
-The working tree held one uncommitted change among the circuits, to the start-up block's layout script. The
-schematic runs do not read it, and the schematics and benches matched the commit throughout the run.
-
-With three runs at once on a shared machine, a wake run took about 1.5 minutes, a burst run 2.5 and a
-startup run 4. A psrr run took 1 to 2 minutes where its operating points converged and 6 to 7 where they fell
-back. A loop run took 6 to 9 minutes where every operating point converged and 12 at fast_hot_low, and two
-loop runs reached the 30-minute time-out. The whole run took 49 minutes.
+The run reported here was started with ``make -k -j 8 crossings`` on a machine of eight cores, on 26
+December 2026 from 07:18 to 07:25 UTC; a half-minute sign-off run of the amplifier overlapped its start. It ran on the circuits and benches of commit b17221b,
+from the working tree just before that commit was made, and every one of its 35 runs gave its figures.
 
 Corners
 -------
@@ -80,9 +75,7 @@ there under the same command.
 Figures
 -------
 
-The table gives each figure as its bench printed it, at the mid trim code. "Void" marks a run whose operating
-point fell back to a transient, whose figures the benches' post script discards. "Timed out" marks a run that
-ngspice had not finished after 30 minutes, and "crashed" one that ngspice aborted.
+The table gives each figure as its bench printed it, at the mid trim code.
 
 .. list-table::
    :header-rows: 1
@@ -97,199 +90,190 @@ ngspice had not finished after 30 minutes, and "crashed" one that ngspice aborte
      - fast_slow_passives
    * - startup.startup_us
      - max 2
-     - 1.628
-     - 1.150
-     - crashed
-     - 0.882
-     - 1.304
+     - 1.981
+     - 1.643
+     - 1.014
+     - 0.934
+     - 1.827
    * - startup.vref_peak_v
-     -
-     - 1.495
-     - 1.532
-     - crashed
-     - 1.529
-     - 1.487
+     - max 1.6 (project)
+     - 1.250
+     - 1.259
+     - 1.234
+     - 1.250
+     - 1.240
    * - startup.vbg_peak_v
-     -
-     - 1.832
-     - 1.790
-     - crashed
-     - 1.793
-     - 1.791
-   * - startup.step_recovery_us
-     -
-     - 1.972
-     - 1.633
-     - crashed
-     - 1.509
-     - 1.811
+     - 
+     - 1.380
+     - 1.420
+     - 1.449
+     - 1.448
+     - 1.410
+   * - supply.vref_peak_v
+     - max 1.6 (project)
+     - 1.493
+     - 1.524
+     - 1.326
+     - 1.528
+     - 1.417
+   * - supply.vbg_peak_v
+     - 
+     - 1.748
+     - 1.670
+     - 1.577
+     - 1.721
+     - 1.619
+   * - supply.step_recovery_us
+     - 
+     - 2.043
+     - 1.471
+     - 1.546
+     - 1.398
+     - 1.896
    * - wake.wakeup_us
      - max 5 (stretch 2)
-     - 2.256
-     - 2.720
-     - 2.065
-     - 1.811
-     - 2.079
+     - 2.576
+     - 2.730
+     - 2.076
+     - 1.806
+     - 2.128
    * - wake.vref_ready_v
      - 1.176 to 1.224
      - 1.2000
-     - 1.2032
-     - 1.1885
+     - 1.2034
+     - 1.1886
      - 1.1931
      - 1.2011
    * - wake.vce_max_v
      - max 1.2 at 3.6 V
-     - 0.932
-     - 0.691
-     - 0.687
-     - 0.842
-     - 0.851
+     - 0.949
+     - 0.714
+     - 0.717
+     - 0.874
+     - 0.888
    * - wake.vbg_at_en_v
-     -
+     - 
      - 8.3e-08
-     - -9.1e-08
+     - -8.4e-08
      - -6.1e-07
      - -1.0e-07
      - -4.2e-07
    * - wake.vref_after_ready_mv
      - max 1
-     - 1.5e-05
-     - 1.6e-07
-     - 1.4e-06
-     - 2.1e-07
-     - 2.8e-06
+     - 2.8e-05
+     - 6.0e-08
+     - 9.0e-07
+     - 1.0e-07
+     - 6.4e-06
    * - loop.phase_margin_core_deg
      - min 45
-     - timed out
-     - 86.48
-     - void
-     - timed out
-     - 89.93
+     - 94.52
+     - 88.36
+     - 77.64
+     - 81.88
+     - 92.42
    * - loop.phase_margin_buffer_deg
      - min 45
-     - timed out
-     - 60.15
-     - void
-     - timed out
-     - 59.77
-   * - loop.phase_margin_boost_deg
-     - min 45
-     - timed out
-     - 104.56
-     - void
-     - timed out
-     - 102.02
+     - 60.62
+     - 60.14
+     - 54.88
+     - 56.45
+     - 59.61
    * - loop.op_fallbacks
-     -
-     - 5 in the log
+     - 
      - 0
-     - 2
-     - 7 in the log
+     - 0
+     - 0
+     - 0
+     - 0
+   * - loop_boost.phase_margin_boost_deg
+     - min 45
+     - 93.81
+     - 104.55
+     - 107.28
+     - 102.24
+     - 102.01
+   * - loop_boost.op_fallbacks
+     - 
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
    * - psrr.psrr_dc_db
      - min 45
-     - void
-     - 41.86
-     - 54.69
-     - void
-     - 94.58
+     - 51.78
+     - 41.81
+     - 54.65
+     - 88.37
+     - 94.71
    * - psrr.psrr_100k_db
-     -
-     - void
-     - 15.29
-     - 18.92
-     - void
-     - 16.58
+     - 
+     - 16.57
+     - 15.31
+     - 18.94
+     - 19.62
+     - 16.60
    * - psrr.g_headroom_v
-     -
-     - void
+     - 
+     - 0.392
      - 0.445
      - 0.556
-     - void
+     - 1.006
      - 1.125
    * - psrr.op_fallbacks
-     -
-     - 2
+     - 
      - 0
      - 0
-     - 2
+     - 0
+     - 0
      - 0
    * - burst.vref_deviation_mv
      - max 0.5
-     - 0.060
-     - 0.171
-     - 0.009
-     - 0.041
-     - 0.073
+     - 0.043
+     - 0.152
+     - 0.008
+     - 0.032
+     - 0.050
    * - burst.idd_conversion_ua
      - max 180 at tt
-     - 78.8
-     - 79.4
-     - 96.2
-     - 96.7
-     - 80.5
+     - 79.3
+     - 79.9
+     - 96.8
+     - 97.3
+     - 81.0
 
-The limits are the specification's, except for vref_after_ready_mv (the project's row ready_settled) and
-phase_margin_boost_deg (the project's row of the same name). The vce_max row holds at 3.6 V, and the
-crossings run at 2.7 and 3.3 V, so the figures here only show the trend. The conversion current is the
-specification's at typical alone. The post script never ran on a timed-out loop, so its op_fallbacks is
-counted from the ngspice log up to the time-out.
+The limits are the specification's, except for the two VREF peaks (the project's rows vref_peak and
+vref_peak_supply), vref_after_ready_mv (the project's row ready_settled) and phase_margin_boost_deg (the
+project's row of the same name). The vce_max row holds at 3.6 V, and the crossings run at 2.7 and 3.3 V, so
+the figures here only show the trend. The conversion current is the specification's at typical alone.
 
 Rows that miss
 --------------
 
-The DC supply rejection misses at slow_hot_low, at 41.86 dB against the specification's 45 dB. The psrr bench
+The DC supply rejection misses at slow_hot_low, at 41.81 dB against the specification's 45 dB. The psrr bench
 prints an AVDD to g headroom of 0.445 V there. The Design review, finding DR-3, ties the DC PSRR to that
-headroom.
+headroom. The case is a row of the project's own in the sign-off (psrr_dc_slow_hot), listed in the pending
+list.
 
 The stretch goal of a 2 us wake-up is met only at slow_fast_passives (1.81 us). It is missed at slow_cold
-(2.26 us), slow_hot_low (2.72 us), fast_hot_low (2.06 us) and fast_slow_passives (2.08 us). It gates nothing.
+(2.58 us), slow_hot_low (2.73 us), fast_hot_low (2.08 us) and fast_slow_passives (2.13 us). It gates nothing.
 
-Every other figure that the runs gave meets its row.
+Every other figure meets its row. The start-up at slow_cold, 1.98 us against 2 us, has the least margin.
 
-Runs without figures
---------------------
+Changes since the last run
+--------------------------
 
-Seven runs gave no figure, so their rows are not judged at those crossings.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 20 68
-
-   * - Bench
-     - Corner
-     - What happened
-   * - loop
-     - slow_cold
-     - Newton iteration, gmin stepping and source stepping failed at the operating points of the heavy CDAC
-       case and the boost's hold loop, and ngspice fell back to a transient five times, each after minutes of
-       stepping. The run reached the 30-minute time-out in the last of its ten operating points.
-   * - loop
-     - fast_hot_low
-     - The two operating points of the boost's hold loop fell back to a transient, so the post script
-       voided the run. The reference and buffer loops converged by Newton iteration.
-   * - loop
-     - slow_fast_passives
-     - Each of the first seven operating points fell back to a transient, and the run reached the
-       30-minute time-out in the eighth.
-   * - psrr
-     - slow_cold
-     - Both operating points, for the DC solution and the AC analysis, fell back to a transient.
-   * - psrr
-     - slow_fast_passives
-     - Both operating points fell back to a transient.
-   * - startup
-     - fast_hot_low
-     - The case with EN high through a 1 ms AVDD ramp aborted at 636 us, with AVDD at 1.71 V, on
-       "Timestep too small" in the core's Q1. The other cases finished, but the bench gives no figure.
-
-After this run the static benches gained node sets on c1, c2, n1 and n2. With them the schematic converges
-at slow_cold, the crossing shared with the sign-off, where the psrr bench gives 51.8 dB and the loop bench
-91.9, 61.0 and 93.8 deg. The crossings were not run again. The 1 ms ramp case also stops on "Timestep too
-small" in Q1 at fast_hot on the schematic, while it finishes there with the core extracted.
+The run before this one, at commit 6541d7c, left seven runs without figures: the loop bench timed out or
+fell back at slow_cold, fast_hot_low and slow_fast_passives, the psrr bench fell back at slow_cold and
+slow_fast_passives, and the startup bench's 1 ms ramp case stopped on "Timestep too small" in the core's Q1
+at fast_hot_low. Since then the array dummies run as one diode on dd, the static benches start from node
+sets on the core, the amplifier and the buffer, the boost's hold loop has a bench of its own, and the AVDD
+step and the second boost moved from the startup bench into the supply bench. In this run every operating
+point converged by Newton iteration, and the 1 ms ramp case finished at fast_hot_low.
 
 What was not run
 ----------------
 
-Only these five benches ran. The trim bench (trimmed error and temperature coefficient) and the off bench
+Only these seven benches ran. The trim bench (trimmed error and temperature coefficient) and the off bench
 (powered-down current) were not run at the crossings, and no mismatch samples were drawn.

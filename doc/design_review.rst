@@ -160,18 +160,18 @@ the schematics (see the crossings document).
      - The static benches need 3000 Newton steps, fail gmin and source stepping at some corners, and fall back
        to a transient operating point that can end in a wrong state.
      - high
-     - Partly mended. Cause found: an npn13G2 with its base-emitter junction below about 0.25 V keeps
-       ngspice's Newton iteration from converging (a one-transistor deck shows it), so the 56 off dummies
-       left every operating point to gmin stepping, which failed at random. The dummies now run as one diode
-       on dd with 0.5 uA from the bias, the 3000 Newton steps are gone, and a run whose operating point falls
-       back to a transient fails. With the amplifier extracted the loop bench converges at every corner
-       (leywake_amp configuration passes). Still failing: the whole circuit with the three blocks
-       extracted, where the drawn blocks' rppd chains that carry no DC current read as singular in gmin
-       stepping, and the trim bench on the schematic, whose many operating points do not finish within its
-       one-minute limit; the sign-off stops those benches after one or two minutes.
-     - loop bench of the leywake_amp configuration (``phase_margin_core``, ``op_fallbacks``); psrr, loop and
-       trim benches (``op_fallbacks`` printed, and a fallback voids the run); the remaining misses are
-       listed in ``signoff/pending``
+     - Mostly mended. An npn13G2 with its base-emitter junction below about 0.25 V keeps ngspice's Newton
+       iteration from converging (a one-transistor deck shows it), so the 56 off dummies left every operating
+       point to gmin stepping. The dummies now run as one diode on dd with 0.5 uA from the bias, the 3000
+       Newton steps are gone, and a run whose operating point falls back to a transient fails. With the three
+       blocks extracted, node sets on the amplifier's nodes, on the buffer's x and on the thermal nodes of the
+       extracted dummies (whose self-heating the extraction cannot turn off) let the psrr and loop benches
+       converge by Newton iteration at every corner. Still failing: the trim bench's DC sweeps, the psrr
+       bench at 105 C on slow_cold, and the loop_boost bench at tt, where a NaN temperature from the drawn
+       npn13G2 still starts gmin stepping; the sign-off stops those runs.
+     - psrr, loop and loop_boost benches (``psrr_dc``, ``phase_margin_core``, ``phase_margin_buffer``,
+       ``phase_margin_boost``, with ``op_fallbacks`` printed and a fallback voiding the run); the remaining
+       misses are listed in ``signoff/pending``
    * - RC-5
      - The amplifier carries about 25 devices of start-up help and a second ramp detector, and vbg peaks at
        1.43 V during a wake at typical.
@@ -186,15 +186,17 @@ the schematics (see the crossings document).
      - Not mended after four attempts (see the design failures). The last one doubled the ramp detector's
        capacitor, so that it trips near 1 V/us: the 2 us ramp is now covered and the step's peaks are
        lower, but with the three blocks extracted the 4 us ramp at fast_hot misses the startup row (2.34 us);
-       the project's own row vref_peak is met (1.551 V there). The step and the 2 us and 4 us ramps are in the startup bench, which
-       prints the peaks.
-     - startup bench (``step_recovery_us``, ``vbg_peak_v``, the project's own row ``vref_peak``); listed in
+       the project's own row vref_peak is met (1.551 V there). The 2 us and 4 us ramps are in the startup bench
+       and the step in the supply bench, and both print the peaks.
+     - startup bench (the 2 us and 4 us ramps, the project's own row ``vref_peak``) and supply bench (the step,
+       ``step_recovery_us``, ``vbg_peak_v``, the project's own row ``vref_peak_supply``); listed in
        ``signoff/pending``
    * - RC-7
      - The boost's edges kick g and vbg, and the reference loop needs 0.9 us to recover after the boost.
      - medium
      - The boost takes its mirror from its own diode, switched with the boost, so pb no longer carries it.
-     - wake bench (``wakeup``), at most 2.72 us on the schematic at every corner and crossing
+     - wake bench (``wakeup``), at most 2.73 us on the schematic at every corner and crossing (crossings run
+       of b17221b)
    * - RC-8
      - The loop that holds x through M2 while BOOST is high is checked by no bench.
      - medium
@@ -205,8 +207,8 @@ the schematics (see the crossings document).
    * - RC-9
      - No bench runs a second boost onto a charged VREF.
      - medium
-     - The startup bench re-enables 1 us after EN falls with the clock running.
-     - startup bench (``vref_peak_reboost_v`` printed, the project's own row ``vref_peak``)
+     - The supply bench re-enables 1 us after EN falls with the clock running.
+     - supply bench (``vref_peak_reboost_v`` printed, the project's own row ``vref_peak_supply``)
    * - RC-10
      - The counts are in CLK cycles and no CLK range is stated; at 40 MHz the boost lasts 0.3 us and READY
        comes about 1.3 us after alive, before VREF has settled at slow_cold (worked by hand).

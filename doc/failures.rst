@@ -83,12 +83,12 @@ Start-up aids inside the amplifier
 Slow start-up after the boost left pb
    Once the boost's mirror gate was taken off pb (see the boost's own note), the bias came up ahead of the
    Miller node, and the start-up took 2.62 us at slow_cold against the 2 us limit. The o1 clamp's sink was cut
-   from 100 kOhm to 33 kOhm, so o1 reaches its clamp level sooner, and the crossings run gives 1.63 us at
+   from 100 kOhm to 33 kOhm, so o1 reaches its clamp level sooner, and the crossings run at 6541d7c gives 1.63 us at
    slow_cold, the worst start-up case there.
 
 AVDD step while enabled
    A step of AVDD from 2.7 to 3.6 V in 100 ns lifts vbg to about 1.8 V and VREF to about 1.5 V on the
-   schematic (startup bench, crossings run). o1 follows
+   schematic (startup bench, crossings run at 6541d7c). o1 follows
    AVDD through M5's gate capacitance, and the Miller capacitor carries the step into vbg faster than the loop
    can answer. The ramp detector does not trip, because its node reaches only 0.75 V on a 0.9 V step. A
    capacitor of 2, 4 or 8 pF from AVDD to o1 lowered the vbg peak at typical only from 1.79 V to 1.72, 1.69
@@ -105,6 +105,37 @@ AVDD step while enabled
    gap moved to the 4 us ramp, 0.9 V/us, which took 2.51 us to start with vbg at 1.83 V and VREF at 1.63
    V. A still larger capacitor would hold the detector longer after every fast ramp, and the 1 us ramp
    already takes 1.48 us there, so the 2 pF stands and the case stays open.
+
+Start-up that falls back after the kick on a slow ramp (open)
+   In the CI run of 38c348e, mismatch sample 8 of the startup bench at tt, with the three blocks extracted,
+   kept the core at about a tenth of its current on the 1 ms AVDD ramp and came up only at AVDD 2.755 V,
+   17.7 us after AVDD passed 2.7 V, against 2 us. Cause: the sense sets done, and so ends the kick, when vbg
+   stands at only 69 to 76 % of its final value at tt (ten extracted samples of a development run of the 1
+   ms ramp alone; 81 % at slow_cold and 77 % at fast_hot on the schematic). The kick has lifted the core part
+   of the way, but below about two thirds of its current n1 and n2 sit near AVDD, the amplifier cannot pull
+   o1 low enough, and M5 cannot outrun M6. The loop then falls back to a low state, which in this sample
+   held up to 2.755 V. On the schematic, sample 11 of 20 held it up to 2.69 V, so the margin is thin
+   everywhere.
+
+   Five repairs were tried in development runs, and each broke another row:
+
+   * M5 at a quarter of its length (l = 4 um, its copy in the o1 clamp scaled to match) brought the core up
+     from AVDD 1.3 V in every schematic sample, but the 4 us ramp lifted VREF to 1.82 V at tt, a wake at
+     slow_cold and 3.6 V took 5.91 us, and one sample stopped on "timestep too small" in Q1.
+   * M5 at half its length still lifted VREF to 1.88 V on the 4 us ramp at fast_hot.
+   * Setting done only once the o1 clamp's stop had seen the core lifted VREF to 1.76 V on that ramp and
+     slowed the 1 us ramp at slow_cold to 2.03 us (schematic).
+   * Doubling the ramp detector's resistor on top of that held the peaks but slowed every fast ramp to 2.3
+     to 2.9 us (schematic).
+   * A sense resistor of 480 instead of 550 kOhm made done wait for vbg to reach its final value in every
+     sample (20 on the schematic, 10 extracted, the latest up at AVDD 2.03 V). But in a sign-off run with
+     the three blocks extracted the 4 us ramp at fast_hot then lifted VREF to 1.71 V against the project's
+     1.6 V and took 2.74 us to start, the wake-up at fast_hot grew from 3.12 to 3.65 us, and one mismatch
+     sample stopped on "timestep too small" in Q1. At 508 kOhm the same ramp still gave 1.66 V.
+
+   Every repair that ends the kick later makes the loop overshoot on the 4 us ramp at fast_hot, where o1
+   already lags AVDD (see the AVDD step above), so the two cases have to be mended together. The 550 kOhm
+   stands, and the row is listed in the pending list.
 
 Buffer and boost
 ----------------
@@ -136,7 +167,7 @@ Boost mirror on the bias line
    typical, and the reference loop took 0.9 us to recover, which was a third of the wake-up. The boost now
    sets its mirror from its own diode and a 54 kOhm rppd resistor, both switched with the boost, so the
    reference loop does not see it. With this change and the stronger o1 clamp, a wake at slow_cold from the
-   dead state takes 2.26 us on the schematic in the crossings run, where the first cut took 4.32 us.
+   dead state takes 2.26 us on the schematic in the crossings run at 6541d7c, where the first cut took 4.32 us.
 
 Level shifters
 --------------
@@ -224,6 +255,30 @@ Operating points that Newton iteration cannot find
    does not finish within its one-minute limit (schematic run of the README's results table). Those runs
    fail, and the rows they feed are listed in the pending list.
 
+   A closer look at typical found no defect in the extracted netlists: every transistor and every chain of
+   the schematic is there with the same terminals and summed size, and the transient fallback lands on the
+   schematic's operating point. The failure needs the extracted amplifier and start-up together. o1 is the
+   amplifier's high-impedance output and was the only loop node without a node set. From o1 at zero, the
+   first Newton steps move o1 and the two chains that hang from it without DC current (the zero resistor and
+   the clamp's rck chain) by more than 100 V, the chains' inner nodes go singular and the iterate turns NaN.
+   Node sets on o1, the Miller node oz, rck_2 and the amplifier's inner nodes (d2, s1, s2, tail, nb), at
+   their schematic operating values written against vdd, make the extracted decks converge by Newton
+   iteration at typical and slow_cold (development runs of the psrr, loop and loop_boost benches). At
+   fast_hot, and at 105 C on the other corners, they do not: the extracted psrr deck falls back to a
+   transient even with every node set to the schematic's fast_hot solution and with self-heating off, and
+   that cause is not found.
+
+   At fast_hot two further causes were found. The buffer's x follows VREF, not vdd, and had no node set, so
+   Newton iteration settled the core and the amplifier but left the VREF loop with x at -1.1 V and VREF at
+   6.3 V. And the drawn npn13G2 carry the kit's self-heating, which the extraction cannot turn off: the 56
+   dummy diodes on dd sent the iterate to a NaN temperature, while holding their thermal nodes at zero rise
+   removed it (Q1's and Q2's made no difference). Node sets on x and on those thermal nodes, with the
+   amplifier's, make the psrr bench converge by Newton iteration at all three corners and the loop bench
+   too. In the loop benches the core sits one level down, as in the whole circuit, because the sign-off
+   rewrites the names under a drawn block at the top level. The trim bench's DC sweeps, the psrr bench at
+   105 C on slow_cold and the loop_boost bench at tt still meet the NaN temperature and stop (development
+   runs of the psrr, loop and loop_boost benches of this work).
+
 Wake-up slowed by taking the dummies off c1
    With the dummies moved from c1 to their own diode (see the entry above), c1 lost about 120 fF of
    collector capacitance that c2 still has from its 56 extra collectors. When g jumps during a wake the
@@ -240,11 +295,3 @@ Boost hold loop that lost its operating point after the other cases
    that they kept their first values is the likely cause, not shown.
    Fixed by moving that loop into its own bench, loop_boost, which is parsed with BOOST high; it converges at
    every corner on the schematic.
-
-Start-up held off by one mismatch sample on a slow ramp (open)
-   In the CI run of 38c348e, mismatch sample 8 of the startup bench at tt, with the three blocks extracted,
-   kept the core at about a tenth of its current on the 1 ms AVDD ramp, with vbg near 0.65 V rising with
-   AVDD, and came up only at AVDD 2.755 V, 17.7 us after AVDD passed 2.7 V, against 2 us. The other nine
-   samples start within 1.48 us. The samples are new draws since devices were added in this work. The cause
-   is not found (the start-up's sense deciding done before the core is up is the first suspect), no repair
-   was tried, and the row is listed in the pending list.

@@ -37,17 +37,15 @@ at AVSS and o1 and pb at AVDD, so every wake starts from the same state however 
 
 ## Results
 
-The schematic columns come from `signoff sim signoff/leywake.toml wake burst off trim psrr loop startup
---schematic --samples 0` and `signoff sim signoff/leywake.toml loop_boost --schematic`, run on 26 December
-2026 on the circuits of this commit (transistors with estimated wire loads everywhere). The extracted columns
-come from the CI run of 26 December 2026 on a clean clone of commit 38c348e, whose circuits this commit keeps
-(`make test`, whose `signoff run signoff/leywake.toml` simulates the core, the amplifier and the start-up from
-their extracted layouts); this commit only moved the boost's hold loop from the loop bench into a bench of
-its own. Both run every bench at the mid trim code at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs
-passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the worst column gives the worst of the three.
-"Not found" marks a run that found no operating point before the sign-off stopped it, and "stopped" a run
-that did not finish within the bench's time limit; a run whose operating point falls back to a transient
-fails. The sign-off writes its own table to `build/signoff/leywake/spec/table.md`.
+The schematic columns come from `signoff sim signoff/leywake.toml wake burst off trim psrr loop loop_boost
+startup supply --schematic --samples 0` (transistors with estimated wire loads everywhere). The extracted
+columns come from `signoff run signoff/leywake.toml`, which simulates the core, the amplifier and the
+start-up from their extracted layouts. Both were run on 26 December 2026 on the circuits and benches of this
+commit. Every bench runs at the mid trim code at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives)
+and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the worst column gives the worst of the three. "Stopped"
+marks a run that did not finish within the bench's time limit, and "void" a run whose operating point fell
+back to a transient, which the bench's post script fails. The sign-off writes its own table to
+`build/signoff/leywake/spec/table.md`.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
 |---|---|---|---|---|---|---|
@@ -57,35 +55,40 @@ fails. The sign-off writes its own table to `build/signoff/leywake/spec/table.md
 | VREF after READY, distance from final | 1 mV | 1.7e-07 mV | 2.8e-05 mV (slow_cold) | 0.00018 mV | 0.0091 mV (fast_hot) | wake |
 | vbg when EN rises |  | -2.3e-07 V | -1.3e-06 V (fast_hot) | -1.7e-07 V | -2.2e-06 V (fast_hot) | wake |
 | VREF at the end of the boost |  | 1.150 V | 1.123 V (slow_cold) | 1.151 V | 1.108 V (fast_hot) | wake |
-| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 0.899 V | 0.997 V (slow_cold) | 0.830 V | 0.946 V (slow_cold) | wake |
+| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 0.880 V | 0.997 V (slow_cold) | 0.822 V | 0.946 V (slow_cold) | wake |
 | VREF at bit decisions, from static | 0.5 mV | 0.024 mV | 0.043 mV (slow_cold) | 0.121 mV | 0.181 mV (fast_hot) | burst |
-| Supply current during conversion | 180 uA at tt | 88.3 uA | | 88.3 uA | | burst |
-| VREF error after trim | 0.3 % | stopped | stopped | not found | not found | trim |
-| Temperature coefficient after trim | 50 ppm/C | stopped | stopped | not found | not found | trim |
-| DC PSRR | 45 dB | 93.7 dB | 51.8 dB (slow_cold) | not found | not found | psrr |
-| PSRR at 100 kHz | reported | 18.0 dB | 16.6 dB (slow_cold) | not found | not found | psrr |
-| Phase margin, reference loop | 45 deg | 87.5 deg | 78.4 deg (fast_hot) | not found | not found | loop |
-| Phase margin, buffer loop | 45 deg | 58.2 deg | 54.5 deg (fast_hot) | not found | not found | loop |
-| Phase margin, x held during the boost | 45 deg | 101.2 deg | 93.8 deg (slow_cold) | not found | not found | loop_boost |
+| Supply current during conversion | 180 uA at tt | 88.3 uA |  | 88.3 uA |  | burst |
+| VREF error after trim | 0.3 % | void | -0.008 % (fast_hot), tt void, slow_cold stopped | stopped | stopped | trim |
+| Temperature coefficient after trim | 50 ppm/C | void | 16.0 ppm/C (fast_hot), tt void, slow_cold stopped | stopped | stopped | trim |
+| DC PSRR | 45 dB | 93.7 dB | 51.8 dB (slow_cold) | 93.9 dB | 51.8 dB (slow_cold) | psrr |
+| PSRR at 100 kHz | reported | 18.0 dB | 16.6 dB (slow_cold) | 17.7 dB | 16.3 dB (slow_cold) | psrr |
+| Phase margin, reference loop | 45 deg | 87.5 deg | 78.4 deg (fast_hot) | 68.2 deg | 59.6 deg (fast_hot) | loop |
+| Phase margin, buffer loop | 45 deg | 58.2 deg | 54.5 deg (fast_hot) | 60.5 deg | 56.4 deg (fast_hot) | loop |
+| Phase margin, x held during the boost | 45 deg | 101.2 deg | 93.8 deg (slow_cold) | stopped | 93.8 deg (slow_cold), tt stopped | loop_boost |
 | Start-up, worst case of the bench | 2 us | 1.34 us | 1.98 us (slow_cold) | 1.47 us | 2.34 us (fast_hot) | startup |
 | Start-up, 10 mismatch samples at tt | 2 us | not run | | | 17.74 us (sample 8) | startup |
-| VREF peak, start-up cases, step and second boost | 1.6 V | 1.506 V | 1.506 V (tt) | 1.542 V | 1.551 V (fast_hot) | startup |
-| vbg peak, same cases |  | 1.69 V | 1.75 V (slow_cold) | 1.75 V | 1.82 V (slow_cold) | startup |
-| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | 1.06 us | 2.04 us (slow_cold) | 3.00 us | 3.53 us (fast_hot) | startup |
-| Powered-down current | 200 nA at fast_hot | | 2.52 nA (fast_hot) | | 2.23 nA (fast_hot) | off |
+| VREF peak, start-up cases | 1.6 V | 1.244 V | 1.278 V (fast_hot) | 1.245 V | 1.551 V (fast_hot) | startup |
+| vbg peak, start-up cases |  | 1.42 V | 1.52 V (fast_hot) | 1.44 V | 1.78 V (fast_hot) | startup |
+| VREF peak, AVDD step and second boost | 1.6 V | 1.506 V | 1.506 V (tt) | 1.542 V | 1.542 V (tt) | supply |
+| vbg peak, AVDD step and second boost |  | 1.69 V | 1.75 V (slow_cold) | 1.75 V | 1.82 V (slow_cold) | supply |
+| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | 1.06 us | 2.04 us (slow_cold) | 3.00 us | 3.53 us (fast_hot) | supply |
+| Powered-down current | 200 nA at fast_hot | not run | 2.52 nA (fast_hot) | not run | 2.23 nA (fast_hot) | off |
 
-The static benches (trim, psrr, loop and loop_boost) find no operating point with the three blocks extracted,
-so those rows are open in `signoff/pending` with their reasons. On the schematic every operating point of
-the psrr, loop and loop_boost benches converges now, while the trim bench's many operating points do not
-finish within its limit of one minute. With only the amplifier extracted, the loop bench converges at every
-corner and gives 80.2 / 86.9 / 72.0 deg for the reference loop at tt / slow_cold / fast_hot (leywake_amp
-configuration). The extracted layout costs up to 1.35 us of wake-up (fast_hot), which leaves 1.9 us of
-margin to the 5 us limit. With EN high through a 4 us AVDD ramp at fast_hot, the extracted circuit takes
-2.34 us to start, above the 2 us limit, and one of ten mismatch samples at tt starts only at AVDD 2.755 V on
-the 1 ms ramp, 17.7 us after AVDD passes 2.7 V. At ss, 2.7 V, 105 C with wcs passives the DC PSRR is 41.8 dB
-on the schematic (psrr bench, the project's own row psrr_dc_slow_hot), below the specification's 45 dB. The
-stretch goal of a 2 us wake-up is missed at every corner. Every row that is not met, and every part that is
-not built yet, is listed in `signoff/pending`, which CI prints.
+With the three blocks extracted, the psrr and loop benches now find their operating points at every corner by
+Newton iteration, from node sets on the amplifier, on the buffer's x and on the thermal nodes of the drawn
+dummies. The trim bench's sweeps, the psrr bench at 105 C on slow_cold and the boost's hold loop at tt still
+meet a NaN temperature from the drawn npn13G2's self-heating and stop, so those rows are open in
+`signoff/pending` with their reasons. On the schematic the trim bench finishes at fast_hot only. With only the
+amplifier extracted, the loop bench gives 85.1 / 92.1 / 76.1 deg for the reference loop at tt / slow_cold /
+fast_hot (leywake_amp configuration, same day). The extracted layout costs up to 1.35 us of wake-up
+(fast_hot), which leaves 1.9 us of margin to the 5 us limit. With EN high through a 4 us AVDD ramp at
+fast_hot, the extracted circuit takes 2.34 us to start, above the 2 us limit, and one of ten mismatch samples
+at tt starts only at AVDD 2.755 V on the 1 ms ramp, 17.7 us after AVDD passes 2.7 V, because the start-up's
+sense ends the kick before the core is up. Five repairs each broke another row (see the design failures). At
+ss, 2.7 V, 105 C with wcs passives the DC PSRR is 41.8 dB on the schematic (psrr bench, the project's own row
+psrr_dc_slow_hot), below the specification's 45 dB. The stretch goal of a 2 us wake-up is missed at every
+corner. Every row that is not met, and every part that is not built yet, is listed in `signoff/pending`, which
+CI prints.
 
 ## Ports
 
@@ -152,12 +155,12 @@ its figures:
 
     make typical
 
-Run the tests (the measurement module's pytest tests, then `signoff run` on every configuration in
-`signoff/`):
+Run the tests (the measurement module's pytest tests, the rule script, then `signoff run` on every
+configuration in `signoff/`, the four side by side with each line marked by its configuration's name):
 
     make test
 
-`make test` also draws the blocks and runs the rule script. Each command builds the sequencer's
+`make test` also draws the blocks. Each command builds the sequencer's
 co-simulation library first (`make` alone does only that). CI runs `.ci/run`, which installs what it needs,
 runs `make test` and prints `signoff/pending`.
 
@@ -166,8 +169,9 @@ at low supply, fast and hot at low supply, and passives against transistors), ou
 
     make -k -j 3 crossings
 
-The crossings document gives the figures of the last such run, made at commit 6541d7c, before the
-dummies, the balance capacitor and the ramp detector changed; it was not run again since.
+The crossings document gives the figures of the last such run, made on 26 December 2026 on the circuits
+and benches of commit b17221b. Every run gave its figures, and only the DC PSRR at slow and hot at low supply
+(41.8 dB) misses a limit; the stretch goal of a 2 us wake-up is missed at four of the five.
 
 ## Files
 
