@@ -153,7 +153,9 @@ the schematics (see the crossings document).
      - The DC PSRR is 41.9 dB at ss, 2.7 V, 105 C with wcs passives, and the rejection at 100 kHz is 15 to
        20 dB at every corner.
      - high
-     - Not mended. The 100 kHz figure is printed.
+     - Not mended. One attempt, Ir's mirror device at twice its length, met 45.6 dB on the schematic but lifted
+       VREF to 1.63 V on the 4 us ramp at fast_hot with the blocks extracted (see the design failures). The
+       100 kHz figure is printed.
      - psrr bench (``psrr_dc``, the project's own row ``psrr_dc_slow_hot``, ``psrr_100k_db`` printed); listed
        in ``signoff/pending``
    * - RC-4

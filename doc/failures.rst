@@ -169,6 +169,18 @@ Boost mirror on the bias line
    reference loop does not see it. With this change and the stronger o1 clamp, a wake at slow_cold from the
    dead state takes 2.26 us on the schematic in the crossings run at 6541d7c, where the first cut took 4.32 us.
 
+DC supply rejection at slow and hot (open)
+   At ss, 2.7 V, 105 C with wcs passives the DC PSRR is 41.8 dB against the specification's 45 dB (psrr
+   bench on the schematic). AVDD sits only 0.45 V above g there, so Ir's mirror device xmpr runs near the
+   edge of saturation, its output conductance carries AVDD into g, and VREF follows g. One repair was
+   tried: xmpr at twice its length (10 by 8 um in place of 5 by 4 um), for a lower output conductance at the
+   same current. On the schematic it gave 45.6 dB there and 59.1 dB at slow_cold, but VREF moved by -2.5 mV
+   at typical, the TC after trim at fast_hot rose from 16.0 to 27.0 ppm/C, and with the three blocks
+   extracted the wake-up at fast_hot grew from 3.12 to 3.59 us and the 4 us ramp lifted VREF to 1.63 V
+   against the project's 1.6 V (development runs of all benches, schematic and extracted). It was not
+   kept, and the row is listed in the pending list. The rejection at 100 kHz, 15 to 20 dB, is printed and
+   not improved.
+
 Level shifters
 --------------
 
