@@ -67,6 +67,8 @@ rtop top 0 1k
 * start the amplifier near its working point, as the static benches do
 .nodeset v(o1)={vdd-1.46} v(xamp.oz)={vdd-1.46} v(xstart.rck_2)={vdd-1.46} v(xamp.d2)={vdd-1.45}
 .nodeset v(xamp.s1)={vdd-1.95} v(xamp.s2)={vdd-1.95} v(xamp.tail)={vdd-2.1} v(xamp.nb)=0.79
+
+* start the buffer's x and the extracted dummies' thermal nodes, as the static benches do
 .nodeset v(bx)=2.0 v(bx_sense)=2.0
 .nodeset v(xwrap.xcore.x203.t)=0 v(xwrap.xcore.x204.t)=0 v(xwrap.xcore.x205.t)=0 v(xwrap.xcore.x206.t)=0 v(xwrap.xcore.x207.t)=0 v(xwrap.xcore.x208.t)=0 v(xwrap.xcore.x209.t)=0
 .nodeset v(xwrap.xcore.x210.t)=0 v(xwrap.xcore.x211.t)=0 v(xwrap.xcore.x212.t)=0 v(xwrap.xcore.x213.t)=0 v(xwrap.xcore.x214.t)=0 v(xwrap.xcore.x215.t)=0 v(xwrap.xcore.x216.t)=0
