@@ -119,14 +119,14 @@ Start-up that falls back after the kick on a slow ramp (open)
 
    Five repairs were tried in development runs, and each broke another row:
 
-   * M5 at a quarter of its length (l = 4 um, its copy in the o1 clamp scaled to match) brought the core up
-     from AVDD 1.3 V in every schematic sample, but the 4 us ramp lifted VREF to 1.82 V at tt, a wake at
-     slow_cold and 3.6 V took 5.91 us, and one sample stopped on "timestep too small" in Q1.
+   * M5 at a quarter of its length (l = 4 um) brought the core up from AVDD 1.3 V in 19 of 20 schematic
+     samples, and the twentieth stopped on "timestep too small" in Q1. With its copy in the o1 clamp scaled
+     to match, the 4 us ramp lifted VREF to 1.82 V at tt, and a wake at slow_cold and 3.6 V took 5.91 us.
    * M5 at half its length still lifted VREF to 1.88 V on the 4 us ramp at fast_hot.
    * Setting done only once the o1 clamp's stop had seen the core lifted VREF to 1.76 V on that ramp and
      slowed the 1 us ramp at slow_cold to 2.03 us (schematic).
-   * Doubling the ramp detector's resistor on top of that held the peaks but slowed every fast ramp to 2.3
-     to 2.9 us (schematic).
+   * Doubling the ramp detector's resistor on top of that held the peaks but slowed the 1 us ramp to 2.3 to
+     2.9 us (schematic).
    * A sense resistor of 480 instead of 550 kOhm made done wait for vbg to reach its final value in every
      sample (20 on the schematic, 10 extracted, the latest up at AVDD 2.03 V). But in a sign-off run with
      the three blocks extracted the 4 us ramp at fast_hot then lifted VREF to 1.71 V against the project's
