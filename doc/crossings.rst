@@ -269,8 +269,10 @@ fell back at slow_cold, fast_hot_low and slow_fast_passives, the psrr bench fell
 slow_fast_passives, and the startup bench's 1 ms ramp case stopped on "Timestep too small" in the core's Q1
 at fast_hot_low. Since then the array dummies run as one diode on dd, the static benches start from node
 sets on the core, the amplifier and the buffer, the boost's hold loop has a bench of its own, and the AVDD
-step and the second boost moved from the startup bench into the supply bench. In this run every operating
-point converged by Newton iteration, and the 1 ms ramp case finished at fast_hot_low.
+step and the second boost moved from the startup bench into the supply bench. In this run no operating point
+fell back to a transient. At slow_hot_low and fast_slow_passives the psrr, loop and loop_boost runs needed
+ngspice's dynamic gmin stepping for every operating point, which completed each time, and elsewhere Newton
+iteration converged alone. The 1 ms ramp case finished at fast_hot_low.
 
 What was not run
 ----------------

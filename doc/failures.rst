@@ -274,8 +274,9 @@ Operating points that Newton iteration cannot find
    first Newton steps move o1 and the two chains that hang from it without DC current (the zero resistor and
    the clamp's rck chain) by more than 100 V, the chains' inner nodes go singular and the iterate turns NaN.
    Node sets on o1, the Miller node oz, rck_2 and the amplifier's inner nodes (d2, s1, s2, tail, nb), at
-   their schematic operating values written against vdd, make the extracted decks converge by Newton
-   iteration at typical and slow_cold (development runs of the psrr, loop and loop_boost benches). At
+   their schematic operating values written against vdd, make the extracted psrr deck converge by Newton
+   iteration at typical and slow_cold, the loop deck at typical and the boost's hold loop at slow_cold
+   (development runs of the psrr, loop and loop_boost benches). At
    fast_hot, and at 105 C on the other corners, they do not: the extracted psrr deck falls back to a
    transient even with every node set to the schematic's fast_hot solution and with self-heating off, and
    that cause is not found.
@@ -289,7 +290,9 @@ Operating points that Newton iteration cannot find
    too. In the loop benches the core sits one level down, as in the whole circuit, because the sign-off
    rewrites the names under a drawn block at the top level. The trim bench's DC sweeps, the psrr bench at
    105 C on slow_cold and the loop_boost bench at tt still meet the NaN temperature and stop (development
-   runs of the psrr, loop and loop_boost benches of this work).
+   runs of the psrr, loop and loop_boost benches of this work). In the trim bench an operating point ahead
+   of the first DC sweep lets that sweep converge, but the temperature sweeps after it still meet the NaN
+   temperature (development run at typical), so the bench was left as it was.
 
 Wake-up slowed by taking the dummies off c1
    With the dummies moved from c1 to their own diode (see the entry above), c1 lost about 120 fF of
