@@ -9,8 +9,9 @@ SOURCES := rtl/leywake_sequencer_cosim.v rtl/leywake_sequencer.sv
 LIBRARY := $(BUILD)/leywake_sequencer_cosim.so
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/leywake_*.py))
+OWN_NETLISTS := build/extracted_own/leywake_core.spice
 
-.PHONY: all typical test pytest layout rules pictures signoff crossings clean
+.PHONY: all typical test pytest layout extracted rules pictures signoff crossings clean
 
 all: $(LIBRARY)
 
@@ -22,7 +23,7 @@ $(LIBRARY): $(SOURCES) Makefile
 		--build-jobs 2 $(abspath $(SOURCES))
 
 # whole circuit at typical: wake-up, then a conversion burst
-typical: $(LIBRARY)
+typical: $(LIBRARY) $(OWN_NETLISTS)
 	signoff sim signoff/leywake.toml wake --corner tt
 	signoff sim signoff/leywake.toml burst --corner tt
 
@@ -40,6 +41,13 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
 
+# Magic's netlist of the core with self-heating off, for the whole-circuit benches
+extracted: $(OWN_NETLISTS)
+
+build/extracted_own/%.spice: build/gds/%.gds layout/no_selfheat.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/no_selfheat.py build/extracted/$*.spice $@
+
 # the project's own measure of LU.b and the wide-metal spacing rules
 rules: $(LAYOUTS)
 	$(KLAYOUT_PYTHON) layout/rules.py $(LAYOUTS)
@@ -53,14 +61,14 @@ CONFIG_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
 signoff: $(CONFIG_RUNS)
 
-$(CONFIG_RUNS): signoff-%: $(LIBRARY) $(LAYOUTS)
+$(CONFIG_RUNS): signoff-%: $(LIBRARY) $(LAYOUTS) $(OWN_NETLISTS)
 	@echo "$*: signoff run signoff/$*.toml"
 	@set -o pipefail; signoff run signoff/$*.toml 2>&1 | sed -u 's/^/$*: /'
 
 # each block's shortest bench at the crossings of the specification's ranges, from the schematics
 # The longest benches come first, so that make -j starts them early.
 CROSSING_BENCHES := loop loop_boost startup supply psrr burst wake
-CROSSING_CORNERS := slow_cold slow_hot_low fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_CORNERS := slow_cold slow_hot_low fast_hot_low fast_cold_low slow_fast_passives fast_slow_passives
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%))
 .PHONY: $(CROSSING_RUNS)
 

@@ -24,8 +24,9 @@ xms1 doneb sn sx AVSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8
 xms2 sx u AVSS AVSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 
 * Sense a third of the bias current
-* 550 kOhm trips the set device once vbg has reached about 70 to 80 % of its
-* final value. Done turns the sense off.
+* 550 kOhm trips the set device at an NMOS threshold, which vbg reaches at 69 %
+* (ff, -40 C) to 100 % (ss, 105 C, 2.7 V) of its final value. Done turns the
+* sense off.
 * The mirror sits at the rail, so that sp is held at AVDD once the switch opens.
 xmsn sp pb AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 xmsw sn done sp AVDD sg13_hv_pmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u

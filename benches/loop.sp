@@ -4,8 +4,8 @@ Leywake loop gains of the reference loop and the buffer
 .include ../analog/leywake.sp
 .include cdac.sp
 
-* probe levels: Tian's method takes a voltage run and a current run for each loop
-.param core_v=0 core_i=0 buffer_v=0 buffer_i=0 boost_v=0 boost_i=0 load=0 boosting=0
+* Tian's method takes a voltage run and a current run for each loop
+.param load=0 boosting=0
 
 .include loop_circuit.sp
 
@@ -14,20 +14,20 @@ let margins_core = vector(2)
 let margins_buffer = vector(2)
 let light = 0
 while light < 2
+  * Only the load moves the operating point, so the probes' AC levels are altered
+  * without a reset and each AC analysis starts from the last operating point.
   alterparam load = $&light
+  reset
 
   * reference loop
-  alterparam core_v = 1
-  alterparam core_i = 0
-  reset
-  ac dec 20 1 1g
+  alter vcore acmag = 1
+  ac dec 10 1 1g
   let v1 = v(vbg)
   let i1 = i(vcore)
   set first = $curplot
-  alterparam core_v = 0
-  alterparam core_i = 1
-  reset
-  ac dec 20 1 1g
+  alter vcore acmag = 0
+  alter icore acmag = 1
+  ac dec 10 1 1g
   let loop = -1 / (1 - 1 / (2 * ({$first}.i1 * v(vbg) - {$first}.v1 * i(vcore)) + {$first}.v1 + i(vcore)))
   let size = mag(loop)
   let phase = 180 / pi * cph(loop)
@@ -35,27 +35,24 @@ while light < 2
   meas ac core_phase find phase at=core_cross
   meas ac core_gain_db find vdb(loop) at=1
   let margins_core[light] = 180 + core_phase
-  alterparam core_i = 0
+  alter icore acmag = 0
 
   * buffer loop
-  alterparam buffer_v = 1
-  alterparam buffer_i = 0
-  reset
-  ac dec 20 1 1g
+  alter vbuffer acmag = 1
+  ac dec 10 1 1g
   let v1 = v(vref_sense)
   let i1 = i(vbuffer)
   set first = $curplot
-  alterparam buffer_v = 0
-  alterparam buffer_i = 1
-  reset
-  ac dec 20 1 1g
+  alter vbuffer acmag = 0
+  alter ibuffer acmag = 1
+  ac dec 10 1 1g
   let loop = -1 / (1 - 1 / (2 * ({$first}.i1 * v(vref_sense) - {$first}.v1 * i(vbuffer)) + {$first}.v1 + i(vbuffer)))
   let size = mag(loop)
   let phase = 180 / pi * cph(loop)
   meas ac buffer_cross when size=1 fall=1
   meas ac buffer_phase find phase at=buffer_cross
   let margins_buffer[light] = 180 + buffer_phase
-  alterparam buffer_i = 0
+  alter ibuffer acmag = 0
   let light = light + 1
 end
 

@@ -1,5 +1,5 @@
 * Leywake loop benches: the blocks as the top level wires them, with a probe in each loop
-* The including deck sets vdd, dvdd, the probe levels, load and boosting.
+* The including deck sets vdd, dvdd, load and boosting, and alters the probes' AC levels.
 
 vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
@@ -40,12 +40,12 @@ xcore AVDD AVSS vbg g n1 n2 short0 short1 short2 short3 dd leywake_core
 
 * reference loop broken at the amplifier's output, buffer loop at M1's source,
 * and the loop that holds x during the boost at M2's drain switch
-vcore vbg vbg_amp DC 0 AC {core_v}
-icore 0 vbg DC 0 AC {core_i}
-vbuffer vref_sense VREF DC 0 AC {buffer_v}
-ibuffer 0 vref_sense DC 0 AC {buffer_i}
-vboost bx_sense bx DC 0 AC {boost_v}
-iboost 0 bx_sense DC 0 AC {boost_i}
+vcore vbg vbg_amp DC 0 AC 0
+icore 0 vbg DC 0 AC 0
+vbuffer vref_sense VREF DC 0 AC 0
+ibuffer 0 vref_sense DC 0 AC 0
+vboost bx_sense bx DC 0 AC 0
+iboost 0 bx_sense DC 0 AC 0
 
 * CDAC at its lightest (bottom plates at AVSS) or heaviest (all at VREF), top plate held
 vgate gate_src 0 {1.2*load}
@@ -68,16 +68,8 @@ rtop top 0 1k
 .nodeset v(o1)={vdd-1.46} v(xamp.oz)={vdd-1.46} v(xstart.rck_2)={vdd-1.46} v(xamp.d2)={vdd-1.45}
 .nodeset v(xamp.s1)={vdd-1.95} v(xamp.s2)={vdd-1.95} v(xamp.tail)={vdd-2.1} v(xamp.nb)=0.79
 
-* start the buffer's x and the extracted dummies' thermal nodes, as the static benches do
+* start the buffer's x, as the static benches do
 .nodeset v(bx)=2.0 v(bx_sense)=2.0
-.nodeset v(xwrap.xcore.x203.t)=0 v(xwrap.xcore.x204.t)=0 v(xwrap.xcore.x205.t)=0 v(xwrap.xcore.x206.t)=0 v(xwrap.xcore.x207.t)=0 v(xwrap.xcore.x208.t)=0 v(xwrap.xcore.x209.t)=0
-.nodeset v(xwrap.xcore.x210.t)=0 v(xwrap.xcore.x211.t)=0 v(xwrap.xcore.x212.t)=0 v(xwrap.xcore.x213.t)=0 v(xwrap.xcore.x214.t)=0 v(xwrap.xcore.x215.t)=0 v(xwrap.xcore.x216.t)=0
-.nodeset v(xwrap.xcore.x217.t)=0 v(xwrap.xcore.x218.t)=0 v(xwrap.xcore.x219.t)=0 v(xwrap.xcore.x220.t)=0 v(xwrap.xcore.x221.t)=0 v(xwrap.xcore.x222.t)=0 v(xwrap.xcore.x223.t)=0
-.nodeset v(xwrap.xcore.x224.t)=0 v(xwrap.xcore.x225.t)=0 v(xwrap.xcore.x226.t)=0 v(xwrap.xcore.x227.t)=0 v(xwrap.xcore.x228.t)=0 v(xwrap.xcore.x229.t)=0 v(xwrap.xcore.x230.t)=0
-.nodeset v(xwrap.xcore.x231.t)=0 v(xwrap.xcore.x232.t)=0 v(xwrap.xcore.x233.t)=0 v(xwrap.xcore.x234.t)=0 v(xwrap.xcore.x235.t)=0 v(xwrap.xcore.x236.t)=0 v(xwrap.xcore.x237.t)=0
-.nodeset v(xwrap.xcore.x238.t)=0 v(xwrap.xcore.x239.t)=0 v(xwrap.xcore.x240.t)=0 v(xwrap.xcore.x241.t)=0 v(xwrap.xcore.x242.t)=0 v(xwrap.xcore.x243.t)=0 v(xwrap.xcore.x244.t)=0
-.nodeset v(xwrap.xcore.x245.t)=0 v(xwrap.xcore.x246.t)=0 v(xwrap.xcore.x247.t)=0 v(xwrap.xcore.x248.t)=0 v(xwrap.xcore.x249.t)=0 v(xwrap.xcore.x250.t)=0 v(xwrap.xcore.x251.t)=0
-.nodeset v(xwrap.xcore.x252.t)=0 v(xwrap.xcore.x253.t)=0 v(xwrap.xcore.x254.t)=0 v(xwrap.xcore.x255.t)=0 v(xwrap.xcore.x256.t)=0 v(xwrap.xcore.x257.t)=0 v(xwrap.xcore.x258.t)=0
 
 * start c1 and c2 near the cascodes' sources, as the static benches do
 .nodeset v(xwrap.xcore.c1)=1.21 v(xwrap.xcore.c2)=1.21 v(n1)={vdd-0.8} v(n2)={vdd-0.8}

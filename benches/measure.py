@@ -202,11 +202,32 @@ def step_recovery(table, band=0.5e-3):
     return (settled_at(time, vref, vref[-1], band, after=last) - last) * 1e6
 
 
-def startup(tables, avdd_ok=2.7):
-    """tables: {case: table}; a case named ramp_* times from AVDD reaching avdd_ok, any other from the last EN rise."""
+def on_levels(table, vbg_nominal=1.2, window=0.1):
+    """Core current and vbg at the end of the reference case, which must end with vbg near its nominal value."""
+    time = column(table, "time")
+    vbg = mean_over(time, column(table, "v(xdut.vbg)"), time[-1] - 0.2e-6, time[-1])
+    if abs(vbg - vbg_nominal) > window * vbg_nominal:
+        raise MeasureError(f"the reference case ends with vbg at {vbg:.4g} V, more than {window:.0%} from "
+                           f"{vbg_nominal:g} V, so the core's on level is unknown")
+    core = mean_over(time, column(table, "icore"), time[-1] - 0.2e-6, time[-1])
+    if core <= 0:
+        raise MeasureError(f"the reference case ends with the core current at {core:g}")
+    return core, vbg
+
+
+def startup(tables, avdd_ok=2.7, reference="en_after_ramp", band=0.1):
+    """tables: {case: table}; a case named ramp_* times from AVDD reaching avdd_ok, any other from the last EN rise.
+
+    Every case is judged against the core current and vbg at the end of the reference case, so that a case
+    whose core sticks at a low level or stays dead fails. Such a case is given the whole time from its start
+    to the end of its run, and is counted in stuck_cases.
+    """
     if not tables:
         raise MeasureError("no start-up case")
-    figures = {}
+    if reference not in tables:
+        raise MeasureError(f"no reference case {reference}")
+    core_on, vbg_on = on_levels(tables[reference])
+    figures = {"core_on": core_on, "stuck_cases": 0}
     for case, table in sorted(tables.items()):
         time, core = column(table, "time"), column(table, "icore")
         if case.startswith("ramp"):
@@ -225,11 +246,18 @@ def startup(tables, avdd_ok=2.7):
             if not rises:
                 raise MeasureError(f"case {case}: EN never rises")
             start = rises[-1]
-        final = core[-1]
-        if final <= 0:
-            raise MeasureError(f"case {case}: the core current ends at {final:g}, so the core is not up")
-        figures[f"startup_{case}_us"] = max(0.0, settled_at(time, core, final, 0.1 * final) - start) * 1e6
-    figures["startup_us"] = max(figures.values())
+        if start >= time[-1]:
+            raise MeasureError(f"case {case}: the run ends before the case starts")
+        vbg_end = column(table, "v(xdut.vbg)")[-1]
+        figures[f"core_end_{case}_pct"] = core[-1] / core_on * 100
+        if abs(core[-1] - core_on) > band * core_on or abs(vbg_end - vbg_on) > band * vbg_on:
+            figures["stuck_cases"] += 1
+            moment = time[-1]
+        else:
+            moment = max(start, settled_at(time, core, core_on, band * core_on))
+        figures[f"startup_{case}_us"] = (moment - start) * 1e6
+    figures["startup_us"] = max(value for name, value in figures.items()
+                                if name.startswith("startup_") and name.endswith("_us"))
     return figures
 
 

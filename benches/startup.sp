@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 
 * EN after the ramp
-tran 1n 14u 0 5n uic
+tran 1n 14u 0 50n uic
 let icore = v(xdut.xcore.e)
 wrdata startup_en_after_ramp.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 
@@ -33,7 +33,7 @@ wrdata startup_en_after_ramp.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 alterparam en_off=12u
 alterparam en_again=13u
 reset
-tran 1n 18u 0 5n uic
+tran 1n 18u 0 50n uic
 let icore = v(xdut.xcore.e)
 wrdata startup_en_again.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 
@@ -44,26 +44,26 @@ alterparam en_again=2
 alterparam avdd_start=3u
 alterparam avdd_ramp=1u
 reset
-tran 1n 10u 0 5n uic
+tran 1n 10u 0 50n uic
 let icore = v(xdut.xcore.e)
 wrdata startup_ramp_1us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 
 * EN high through 2 us and 4 us ramps, between the ramp detector's trip and o1's slew
 alterparam avdd_ramp=2u
 reset
-tran 1n 11u 0 5n uic
+tran 1n 11u 0 50n uic
 let icore = v(xdut.xcore.e)
 wrdata startup_ramp_2us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 alterparam avdd_ramp=4u
 reset
-tran 1n 13u 0 5n uic
+tran 1n 13u 0 50n uic
 let icore = v(xdut.xcore.e)
 wrdata startup_ramp_4us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 
 * EN high through a 1 ms ramp
 alterparam avdd_ramp=1m
 reset
-tran 10n 1.01m 0 200n uic
+tran 10n 1.01m 0 1u uic
 let icore = v(xdut.xcore.e)
 wrdata startup_ramp_1ms.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 
@@ -71,7 +71,7 @@ wrdata startup_ramp_1ms.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 alterparam avdd_ramp=1u
 alterparam force=1
 reset
-tran 1n 10u 0 5n uic
+tran 1n 10u 0 50n uic
 let icore = v(xdut.xcore.e)
 wrdata startup_ramp_forced_done.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
 .endc

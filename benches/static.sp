@@ -30,17 +30,3 @@ xdut AVDD 0 DVDD EN BOOST TRIM0 TRIM1 TRIM2 TRIM3 ALIVE VREF leywake
 
 * start the buffer's x, which follows VREF and not vdd
 .nodeset v(xdut.bx)=2.0
-
-* start the extracted array dummies with no self-heating
-* The drawn npn13G2 carry the kit's self-heating, which the extraction cannot
-* turn off, and from a wild first step the 56 dummy diodes on dd overflow to a
-* NaN temperature. These are the thermal nodes of the extracted dummies
-* (X203 to X258), which the schematic lacks, so there ngspice ignores them.
-.nodeset v(xdut.xcore.x203.t)=0 v(xdut.xcore.x204.t)=0 v(xdut.xcore.x205.t)=0 v(xdut.xcore.x206.t)=0 v(xdut.xcore.x207.t)=0 v(xdut.xcore.x208.t)=0 v(xdut.xcore.x209.t)=0
-.nodeset v(xdut.xcore.x210.t)=0 v(xdut.xcore.x211.t)=0 v(xdut.xcore.x212.t)=0 v(xdut.xcore.x213.t)=0 v(xdut.xcore.x214.t)=0 v(xdut.xcore.x215.t)=0 v(xdut.xcore.x216.t)=0
-.nodeset v(xdut.xcore.x217.t)=0 v(xdut.xcore.x218.t)=0 v(xdut.xcore.x219.t)=0 v(xdut.xcore.x220.t)=0 v(xdut.xcore.x221.t)=0 v(xdut.xcore.x222.t)=0 v(xdut.xcore.x223.t)=0
-.nodeset v(xdut.xcore.x224.t)=0 v(xdut.xcore.x225.t)=0 v(xdut.xcore.x226.t)=0 v(xdut.xcore.x227.t)=0 v(xdut.xcore.x228.t)=0 v(xdut.xcore.x229.t)=0 v(xdut.xcore.x230.t)=0
-.nodeset v(xdut.xcore.x231.t)=0 v(xdut.xcore.x232.t)=0 v(xdut.xcore.x233.t)=0 v(xdut.xcore.x234.t)=0 v(xdut.xcore.x235.t)=0 v(xdut.xcore.x236.t)=0 v(xdut.xcore.x237.t)=0
-.nodeset v(xdut.xcore.x238.t)=0 v(xdut.xcore.x239.t)=0 v(xdut.xcore.x240.t)=0 v(xdut.xcore.x241.t)=0 v(xdut.xcore.x242.t)=0 v(xdut.xcore.x243.t)=0 v(xdut.xcore.x244.t)=0
-.nodeset v(xdut.xcore.x245.t)=0 v(xdut.xcore.x246.t)=0 v(xdut.xcore.x247.t)=0 v(xdut.xcore.x248.t)=0 v(xdut.xcore.x249.t)=0 v(xdut.xcore.x250.t)=0 v(xdut.xcore.x251.t)=0
-.nodeset v(xdut.xcore.x252.t)=0 v(xdut.xcore.x253.t)=0 v(xdut.xcore.x254.t)=0 v(xdut.xcore.x255.t)=0 v(xdut.xcore.x256.t)=0 v(xdut.xcore.x257.t)=0 v(xdut.xcore.x258.t)=0

@@ -25,10 +25,10 @@ alterparam en_off=20u
 alterparam en_again=21u
 alterparam avdd_start=1u
 alterparam avdd_ramp=4u
-alterparam clk_start=0
-alterparam clk_pulses=1e9
+alterparam clk_start=7.5u
+alterparam clk_pulses=200
 reset
-tran 1n 30u 0 5n uic
+tran 1n 30u 0 50n uic
 wrdata reboost.txt v(avdd) v(en) v(boost) v(vref) v(xdut.vbg)
 
 * AVDD stepping from 2.7 to 3.6 V in 100 ns while enabled
@@ -40,7 +40,7 @@ alterparam avdd_first=2.7
 alterparam avdd_second=3.6
 alterparam avdd_step_at=20u
 reset
-tran 1n 26u 0 5n uic
+tran 1n 26u 0 50n uic
 wrdata step.txt v(avdd) v(en) v(vref) v(xdut.vbg)
 .endc
 .end

@@ -25,13 +25,9 @@ let vref_error_pct = 0
 let trim_step_mv = 0
 let vref_trimmed_v = 0
 let vbg_v = 0
-let hot_max = 0
-let hot_min = 0
+let top = 0
+let bottom = 0
 let tc_ppm = 0
-let direction = 1
-let inner = 1
-let kept = vector(13)
-let kept_cold = vector(11)
 
 * every code at 27 C, swept out from the mid code, where the node sets hold
 let vrefs = vector(16)
@@ -66,35 +62,19 @@ let trim_step_mv = (vrefs[15] - vrefs[0]) / 15 * 1000
 let vref_trimmed_v = vrefs[best]
 let vbg_v = vbgs[best]
 
-* box method at the kept code, outwards from 27 C to both ends of the range
-* Each sweep starts from the mid code at 27 C, where the node sets hold, and
-* steps to the kept code at every temperature (the inner sweep), because an
-* operating point started at another code can fall back to a transient.
-if best < 8
-  let direction = -1
+* box method at the kept code, with the temperature swept alone
+* A sweep that steps the code at every temperature, or a temperature step much
+* above 7 C near -40 C, can lose the operating point.
+alter vcode dc = $&best
+dc temp 27 -40 -6.7
+let top = maximum(v(vref))
+let bottom = minimum(v(vref))
+dc temp 27 105 6.5
+if maximum(v(vref)) > top
+  let top = maximum(v(vref))
 end
-let inner = abs(best - 8) + 1
-dc vcode 8 $&best $&direction temp 27 105 6.5
-let step = 0
-while step < 13
-  let kept[step] = v(vref)[step * inner + inner - 1]
-  let step = step + 1
-end
-let hot_max = maximum(kept)
-let hot_min = minimum(kept)
-dc vcode 8 $&best $&direction temp 27 -40 -6.7
-let step = 0
-while step < 11
-  let kept_cold[step] = v(vref)[step * inner + inner - 1]
-  let step = step + 1
-end
-let top = hot_max
-if maximum(kept_cold) > hot_max
-  let top = maximum(kept_cold)
-end
-let bottom = hot_min
-if minimum(kept_cold) < hot_min
-  let bottom = minimum(kept_cold)
+if minimum(v(vref)) < bottom
+  let bottom = minimum(v(vref))
 end
 let tc_ppm = (top - bottom) / (vref_trimmed_v * 145) * 1e6
 

@@ -51,9 +51,11 @@ Findings of the first review
      - With EN and DVDD up before AVDD, en never clears the start-up latch, and the shifters are undefined
        while DVDD is absent.
      - high
-     - The start-up re-arms on every AVDD power-up and every en rise, and the shifters are low without DVDD.
+     - The start-up re-arms on every AVDD power-up from zero and every en rise, and the shifters are low
+       without DVDD. It does not re-arm when AVDD dips to 0.8 V and comes back with EN high, because its
+       latch holds through the dip (RD-4, not mended yet).
      - startup bench: EN high through a 1 us and a 1 ms ramp, EN raised again, and a 1 us ramp with the
-       latch forced to done in its first half
+       latch forced to done in its first half; the dip is listed in ``signoff/pending`` (``rd4_dip``)
    * - DR-7
      - READY follows EN alone, so it rises with VREF at zero during a slow ramp or during the boost.
      - high
@@ -217,3 +219,61 @@ the schematics (see the crossings document).
      - medium
      - Not mended yet: the CLK range and a READY floor that holds in time come with the sequencer's bench.
      - none yet; listed in ``signoff/pending`` (``rc10_clk_range``)
+
+Review of the drawn blocks
+--------------------------
+
+The circuit with its core, amplifier and start-up drawn was reviewed after it landed, by reading its netlists
+and waveforms and by running the startup, psrr and trim benches at more supplies, ramps and corners. RD-2 to
+RD-6 are faults of the start-up, the amplifier and the level shift, which the start-up's redesign mends.
+Figures named "sign-off run" come from ``signoff run signoff/leywake.toml`` with the three blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD-1
+     - The start-up measure timed the core current to within 10 % of its own last sample and only checked that
+       it was positive, so a core stuck at a tenth of its on level, or dead, read 0.0 us. Mismatch sample 8 on
+       the 1 ms ramp ending at 2.7 V read 0.0 us with vbg at 0.675 V.
+     - high
+     - Every case is judged against the core current and vbg at the end of the case with EN raised after the
+       ramp, whose vbg must end within 10 % of 1.2 V. A case that does not end within 10 % of both levels is
+       counted in ``stuck_cases`` and given the whole time from its start to the end of its run.
+     - measurement tests on the waveforms in ``tests/cases/`` (a reference start, a core stuck at a tenth, a
+       core stuck low on the 1 ms ramp, a dead core, a dead reference); startup and startup_slow_ramp benches
+   * - RD-2
+     - At ff, 2.7 V, -40 C on the 1 ms ramp the loop holds a second stable low state with ALIVE high, because
+       n1 and n2 rise above the amplifier's input range when the core is nearly off.
+     - high
+     - Not mended yet (start-up redesign).
+     - none yet; listed in ``signoff/pending`` (``rd2_low_state``); the ``fast_cold_low`` crossing runs the case
+   * - RD-3
+     - The kick ends on the bias current, at 69 to 100 % of vbg, which leaves the core at 15 to 44 % of its
+       current.
+     - high
+     - Not mended yet (start-up redesign).
+     - none yet; listed in ``signoff/pending`` (``rd3_kick_end``)
+   * - RD-4
+     - With EN high, an AVDD dip to 0.8 V and back never re-arms the start-up, and ALIVE and READY stay high
+       while VREF wanders.
+     - high
+     - Not mended yet (start-up redesign).
+     - none yet; listed in ``signoff/pending`` (``rd4_dip``)
+   * - RD-5
+     - A ramp just below the ramp detector's trip overdrives vbg to 1.78 V and VREF to 1.55 V at fast_hot, and
+       the start-up takes 2.34 us.
+     - high
+     - Not mended yet (start-up redesign).
+     - startup bench (the 4 us ramp, ``startup``); listed in ``signoff/pending``
+   * - RD-6
+     - The DC PSRR is 41.8 dB at ss, 2.7 V, 105 C, because the mirror devices of Ir and Ib sit at unequal
+       drain voltages, so Ir grows about twice as fast with AVDD as Ib.
+     - medium
+     - Not mended yet (start-up redesign).
+     - psrr bench (the project's own row ``psrr_dc_slow_hot``); listed in ``signoff/pending``

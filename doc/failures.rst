@@ -310,3 +310,37 @@ Boost hold loop that lost its operating point after the other cases
    that they kept their first values is the likely cause, not shown.
    Fixed by moving that loop into its own bench, loop_boost, which is parsed with BOOST high; it converges at
    every corner on the schematic.
+
+Start-up figure that could not see a stuck core
+   The start-up measure timed each case's core current to within 10 % of the same case's last sample, so a
+   core that stuck at a tenth of its current, or never started, read 0.0 us, and mismatch sample 8 on the
+   1 ms ramp ending at 2.7 V passed with vbg at 0.675 V. Each case is now judged against the levels at the
+   end of the case with EN raised after the ramp, whose vbg must lie within 10 % of 1.2 V. With that
+   measure, sample 8 at 2.7 V ends its run with the core at 10 % of its on level (startup_slow_ramp bench,
+   development run of this work).
+
+Trim sweeps that lost the operating point after extraction
+   With the drawn npn13G2 self-heating, the trim bench's temperature sweeps met a NaN temperature and sat in
+   gmin stepping. A copy of Magic's core netlist with selft=0 cured the NaN, but the old sweep, which stepped
+   the code from the mid code to the kept one at every temperature, still started gmin stepping at the first
+   cold step, and a temperature sweep at the kept code in 13 C steps lost the operating point between
+   -27 C and -40 C (development runs at tt). Sweeping the temperature alone at the kept code, in steps of
+   6.7 C down to -40 C and 6.5 C up to 105 C, converges by Newton iteration at every corner.
+
+Boost hold loop that KLU could not solve at tt
+   With KLU as the linear solver, the loop_boost bench found no operating point at tt: gmin stepping,
+   source stepping and the transient fallback all failed, with a singular inner node of an rppd unit in
+   the core's chain. Sparse 1.3 finds the same point by gmin stepping. KLU also refuses a node set on a node
+   that it has no matrix entry for, which ended that bench when node sets were added under the boost block.
+   The loop_boost deck now selects Sparse 1.3 for itself (101.2, 93.8 and 116.6 deg at tt, slow_cold and
+   fast_hot, development run of this work).
+
+CI runs that outgrew two hours of CPU
+   With the three blocks extracted, one CI run took several hundred CPU minutes, and the static benches
+   needed time limits that made a row's verdict depend on the machine's load. Most of the time went into
+   Sparse 1.3 factoring a matrix that the CDAC fixture, the decoupling capacitor's units and the extracted
+   rppd chains make large (the loop bench spent 108 s at tt in its AC points, and 8 s with KLU), into a
+   5 ns step limit that held every transient to at least 9,000 steps, and into the sequencer's clock, which
+   ran through every wake. The benches now use KLU, run the clock only from EN to READY, raise EN 3 us after
+   the AVDD ramp and end sooner, limit the step to 50 ns, and run the mismatch samples of the start-up on
+   the two cases that decide it. No bench has a time limit.

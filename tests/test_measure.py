@@ -148,36 +148,45 @@ def test_burst_ignores_decisions_before_ready(tmp_path):
 
 
 def startup_table(tmp_path, name, avdd_end, en_times, settle, top=3.3):
-    names = ["time", "v(avdd)", "v(en)", "icore"]
+    names = ["time", "v(avdd)", "v(en)", "icore", "v(xdut.vbg)"]
     rows = []
     for t in grid(10e-6, 5e-9):
         en = 1.2 if any(start <= t < stop for start, stop in en_times) else 0.0
         core = 0.0 if t < settle else 5e-6 * (1 - math.exp(-(t - settle) / 50e-9))
-        rows.append([t, min(top, top * t / avdd_end), en, core])
+        rows.append([t, min(top, top * t / avdd_end), en, core, 1.2 * core / 5e-6])
     return measure.read_table(write(tmp_path / f"{name}.txt", names, rows))
 
 
 def test_startup_times_from_the_last_en_rise_and_from_avdd(tmp_path):
     tables = {
-        "en_late": startup_table(tmp_path, "a", 1e-6, [(2e-6, 10e-6)], 2.5e-6),
+        "en_after_ramp": startup_table(tmp_path, "a", 1e-6, [(2e-6, 10e-6)], 2.5e-6),
         "ramp_fast": startup_table(tmp_path, "b", 4e-6, [(0, 10e-6)], 4e-6),
         "en_again": startup_table(tmp_path, "c", 1e-6, [(1e-6, 3e-6), (4e-6, 10e-6)], 4.2e-6),
     }
     figures = measure.startup(tables)
     tail = 0.05 * math.log(10)
-    assert figures["startup_en_late_us"] == pytest.approx(0.5 + tail, rel=0.01)
+    assert figures["startup_en_after_ramp_us"] == pytest.approx(0.5 + tail, rel=0.01)
     assert figures["startup_ramp_fast_us"] == pytest.approx(4 - 2.7 / 3.3 * 4 + tail, rel=0.01)
     assert figures["startup_en_again_us"] == pytest.approx(0.2 + tail, rel=0.01)
     assert figures["startup_us"] == pytest.approx(figures["startup_ramp_fast_us"])
 
 
+def reference(tmp_path):
+    return startup_table(tmp_path, "reference", 1e-6, [(2e-6, 10e-6)], 2.1e-6)
+
+
 def test_startup_reads_zero_when_up_before_avdd_is_ok(tmp_path):
-    figures = measure.startup({"ramp_slow": startup_table(tmp_path, "d", 8e-6, [(0, 10e-6)], 1e-6)})
-    assert figures["startup_us"] == 0
+    tables = {"en_after_ramp": reference(tmp_path),
+              "ramp_slow": startup_table(tmp_path, "d", 8e-6, [(0, 10e-6)], 1e-6)}
+    figures = measure.startup(tables)
+    assert figures["startup_ramp_slow_us"] == 0
+    assert figures["startup_us"] == pytest.approx(0.1 + 0.05 * math.log(10), abs=5e-3)
 
 
 def test_startup_at_a_supply_that_tops_out_at_the_limit(tmp_path):
-    figures = measure.startup({"ramp_low": startup_table(tmp_path, "f", 4e-6, [(0, 10e-6)], 5e-6, top=2.7)})
+    tables = {"en_after_ramp": reference(tmp_path),
+              "ramp_low": startup_table(tmp_path, "f", 4e-6, [(0, 10e-6)], 5e-6, top=2.7)}
+    figures = measure.startup(tables)
     assert figures["startup_us"] == pytest.approx(1 + 0.05 * math.log(10), rel=0.01)
 
 
@@ -214,10 +223,45 @@ def test_step_recovery_is_timed_from_the_avdd_step(tmp_path):
         measure.step_recovery(ramp)
 
 
-def test_startup_with_a_dead_core_fails(tmp_path):
-    table = startup_table(tmp_path, "e", 1e-6, [(2e-6, 10e-6)], 20e-6)
+def test_startup_of_the_reference_waveform():
+    tables = {"en_after_ramp": measure.read_table(CASES / "startup_reference.txt")}
+    figures = measure.startup(tables)
+    # EN crosses 0.6 V at 8.0025 us, the core enters 0.9 * 0.409 at 8.9022 us
+    assert figures["core_on"] == pytest.approx(0.409)
+    assert figures["startup_us"] == pytest.approx(0.8997, abs=2e-3)
+    assert figures["stuck_cases"] == 0
+
+
+@pytest.mark.parametrize("name, start, end", [
+    ("startup_stuck_low.txt", 0.999e-3, 1.05e-3),
+    ("startup_tenth.txt", 3.2727e-6, 10e-6),
+    ("startup_dead.txt", 13.0025e-6, 18e-6),
+])
+def test_a_stuck_or_dead_core_fails_the_case(name, start, end):
+    # the old measure gave 0.0 for each of these, because it judged the core against its own last sample
+    tables = {"en_after_ramp": measure.read_table(CASES / "startup_reference.txt"),
+              "ramp_stuck" if "dead" not in name else "en_again": measure.read_table(CASES / name)}
+    figures = measure.startup(tables)
+    assert figures["stuck_cases"] == 1
+    assert figures["startup_us"] == pytest.approx((end - start) * 1e6, rel=1e-3)
+    assert figures["startup_us"] > 2
+
+
+def test_a_stuck_case_is_the_worst_in_either_order():
+    good = measure.read_table(CASES / "startup_reference.txt")
+    stuck = measure.read_table(CASES / "startup_tenth.txt")
+    for first, second in ((good, stuck), (stuck, good)):
+        tables = {"en_after_ramp": good, "ramp_a": first, "ramp_b": second}
+        figures = measure.startup(tables)
+        assert figures["stuck_cases"] == 1
+        assert figures["startup_us"] == pytest.approx(10 - 3.2727, rel=1e-3)
+
+
+def test_a_dead_reference_case_fails():
     with pytest.raises(MeasureError):
-        measure.startup({"en_late": table})
+        measure.startup({"en_after_ramp": measure.read_table(CASES / "startup_dead.txt")})
+    with pytest.raises(MeasureError):
+        measure.startup({"ramp_fast": measure.read_table(CASES / "startup_reference.txt")})
 
 
 # Missing and garbled input

@@ -1,0 +1,36 @@
+Leywake start-up on the 1 ms ramp
+
+.param vdd=3.3 dvdd=1.2
+.include ../analog/leywake.sp
+.include ../rtl/leywake_sequencer_cosim.sp
+.include cdac.sp
+.include harness.sp
+.include cdac_idle.sp
+
+* no clock: the start-up alone is judged
+.param clk_start=1 clk_pulses=1
+
+* EN rises at en_on
+.param en_on=8u
+ven en_src 0 PWL(0 0 {en_on} 0 {en_on+5n} {dvdd})
+ren en_src EN 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* EN after the ramp, the reference for the core's on level
+tran 1n 14u 0 50n uic
+let icore = v(xdut.xcore.e)
+wrdata startup_en_after_ramp.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+
+* EN high through a 1 ms ramp, where the sense's trip point decides
+alterparam en_on=2u
+alterparam avdd_start=3u
+alterparam avdd_ramp=1m
+reset
+tran 10n 1.01m 0 1u uic
+let icore = v(xdut.xcore.e)
+wrdata startup_ramp_1ms.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+.endc
+.end

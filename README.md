@@ -126,7 +126,7 @@ Each drawn block is one Python script on KLayout's Python module and the kit's P
 
 | Block | Size | Matching |
 |---|---|---|
-| leywake_core | 272.4 x 129.6 um | Q1 (8) and Q2 (64) in one common-centroid array with the 56 dummies around and among them, which run as one diode on dd with 0.5 uA from the bias so that ngspice's Newton iteration converges, and a 120 fF MIM beside the array that gives c1 the collector capacitance of c2; the rppd units of RL1, RL2, R1, R2 with its trim segments, Ra and Rb interleaved in one row with dummy ends |
+| leywake_core | 272.4 x 129.6 um | Q1 (8) and Q2 (64) in one common-centroid array inside a ring of 56 dummies (a row above and below, two columns at each side), which run as one diode on dd with 0.5 uA from the bias so that ngspice's Newton iteration converges, and a 120 fF MIM beside the array that gives c1 the collector capacitance of c2; the rppd units of RL1, RL2, R1, R2 with its trim segments, Ra and Rb interleaved in one row with dummy ends |
 | leywake_amp | 145.3 x 63.1 um | input pair in ABBA units with dummy fingers, mirror devices side by side with dummies, Miller capacitor and zero resistor beside the second stage |
 | leywake_startup | 120.4 x 93.7 um | compact rows with the ramp detector's capacitor and the resistor chains above |
 
