@@ -277,3 +277,35 @@ Figures named "sign-off run" come from ``signoff run signoff/leywake.toml`` with
      - medium
      - Not mended yet (start-up redesign).
      - psrr bench (the project's own row ``psrr_dc_slow_hot``); listed in ``signoff/pending``
+   * - RD-7
+     - With the three blocks extracted, the drawn npn13G2 self-heat, and the trim bench's temperature sweeps
+       meet a NaN temperature, so vref_trimmed, vref_trimmed_mismatch, tc, tc_mismatch and phase_margin_boost
+       were not measured after extraction.
+     - high
+     - The whole circuit's benches simulate the core from a copy of Magic's netlist with selft=0 on every
+       npn13G2 (``layout/no_selfheat.py``, through the sign-off's ``extracted`` key), which is sound because
+       one Q1 unit heats by about 3 mK. The trim bench searches the code at 27 C, then sweeps the temperature
+       alone at the kept code in steps below 7 C. The loop_boost deck solves with Sparse 1.3, where KLU finds
+       no operating point at tt.
+     - trim bench (``vref_trimmed``, ``vref_trimmed_mismatch`` with 30 samples, ``tc``, the project's own row
+       ``tc_mismatch``) and loop_boost bench (``phase_margin_boost``), extracted at every corner and sample in
+       the sign-off run
+   * - RD-8
+     - CI took 75 minutes on a loaded 8-core machine and failed there, because the psrr and loop runs passed
+       their time limits; a 2-core machine could not hold it.
+     - high
+     - KLU solves every bench but loop_boost, the sequencer's clock runs only from EN to READY, EN rises 3 us
+       after the AVDD ramp, the step is limited to 50 ns, the loop benches alter the probes' AC levels instead
+       of parsing the circuit again, and the start-up's mismatch samples run the two cases that decide them
+       (startup_slow_ramp bench). No bench has a time limit.
+     - the CI run named in the README's results table
+   * - RD-9
+     - The README placed dummies among Q1 and Q2, DR-6's row claimed a re-arm on every AVDD power-up, the
+       start-up's comment gave a sense trip of 70 to 80 % of vbg, the wake bench said vce1 covers the
+       dummies, and two pending reasons were wrong or short.
+     - medium
+     - The README places the 56 dummies in a ring around the array, DR-6's row names the dip that does not
+       re-arm, the comment gives the measured 69 to 100 %, the wake bench prints the dummies' VCE (v(dd)) as
+       vce3, and the pending reasons of ``startup_mismatch`` and ``psrr_dc_slow_hot`` give the stuck state at
+       2.7 V and the unequal drains.
+     - reading the files named

@@ -37,58 +37,66 @@ at AVSS and o1 and pb at AVDD, so every wake starts from the same state however 
 
 ## Results
 
-The schematic columns come from `signoff sim signoff/leywake.toml wake burst off trim psrr loop loop_boost
-startup supply --schematic --samples 0` (transistors with estimated wire loads everywhere). The extracted
-columns come from `signoff run signoff/leywake.toml`, which simulates the core, the amplifier and the
-start-up from their extracted layouts. Both were run on 26 December 2026 on the circuits and benches of this
-commit. Every bench runs at the mid trim code at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives)
-and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the worst column gives the worst of the three. "Stopped"
-marks a run that did not finish within the bench's time limit, and "void" a run whose operating point fell
-back to a transient, which the bench's post script fails. The sign-off writes its own table to
-`build/signoff/leywake/spec/table.md`.
+The extracted columns come from `signoff run signoff/leywake.toml`, which simulates the core, the amplifier
+and the start-up from their extracted layouts (the core from Magic's netlist with self-heating turned off, see
+below). The schematic columns come from `signoff sim signoff/leywake.toml wake burst off trim psrr loop
+loop_boost startup supply --schematic --samples 0` (transistors with estimated wire loads everywhere). Both
+were run on 26 December 2026 on the circuits and benches of this commit. Every bench runs at the mid trim code
+at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives),
+and the worst column gives the worst of the three. The sign-off writes its own table to
+`build/signoff/leywake/spec/table.md`, where it calls every figure of a configuration of kind models "on the
+schematic", although the three drawn blocks are extracted there. The last CI run, `.ci/run` on a clean clone
+on 8 cores, took TIME_CI.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
 |---|---|---|---|---|---|---|
 | VREF at READY | 1.176 to 1.224 V | 1.1959 V | 1.1887 V (fast_hot) | 1.1959 V | 1.1887 V (fast_hot) | wake |
 | Wake-up to 1 mV of final, from EN | 5 us | 1.85 us | 2.58 us (slow_cold) | 2.18 us | 3.12 us (fast_hot) | wake |
 | Wake-up, 10 mismatch samples at tt | 5 us | not run | | | 2.22 us (sample 1) | wake |
-| VREF after READY, distance from final | 1 mV | 1.7e-07 mV | 2.8e-05 mV (slow_cold) | 0.00018 mV | 0.0091 mV (fast_hot) | wake |
-| vbg when EN rises |  | -2.3e-07 V | -1.3e-06 V (fast_hot) | -1.7e-07 V | -2.2e-06 V (fast_hot) | wake |
-| VREF at the end of the boost |  | 1.150 V | 1.123 V (slow_cold) | 1.151 V | 1.108 V (fast_hot) | wake |
-| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 0.880 V | 0.997 V (slow_cold) | 0.822 V | 0.946 V (slow_cold) | wake |
-| VREF at bit decisions, from static | 0.5 mV | 0.024 mV | 0.043 mV (slow_cold) | 0.121 mV | 0.181 mV (fast_hot) | burst |
+| VREF after READY, distance from final | 1 mV | 7.3e-07 mV | 2.8e-05 mV (slow_cold) | 0.00019 mV | 0.0091 mV (fast_hot) | wake |
+| vbg when EN rises |  | 9.9e-09 V | 1.2e-06 V (slow_cold) | 1.1e-07 V | -2.2e-06 V (fast_hot) | wake |
+| VREF at the end of the boost |  | 1.150 V | 1.122 V (slow_cold) | 1.151 V | 1.108 V (fast_hot) | wake |
+| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 0.899 V | 0.997 V (slow_cold) | 0.830 V | 0.946 V (slow_cold) | wake |
+| VREF at bit decisions, from static | 0.5 mV | 0.025 mV | 0.040 mV (slow_cold) | 0.126 mV | 0.189 mV (fast_hot) | burst |
 | Supply current during conversion | 180 uA at tt | 88.3 uA |  | 88.3 uA |  | burst |
-| VREF error after trim | 0.3 % | void | -0.008 % (fast_hot), tt void, slow_cold stopped | stopped | stopped | trim |
-| Temperature coefficient after trim | 50 ppm/C | void | 16.0 ppm/C (fast_hot), tt void, slow_cold stopped | stopped | stopped | trim |
-| DC PSRR | 45 dB | 93.7 dB | 51.8 dB (slow_cold) | 93.9 dB | 51.8 dB (slow_cold) | psrr |
+| VREF error after trim | 0.3 % | +0.019 % | -0.161 % (slow_cold) | +0.019 % | -0.161 % (slow_cold) | trim |
+| VREF error after trim, 30 mismatch samples at tt | 0.3 % | not run | | | +0.206 % (sample 20) | trim |
+| VREF error at the mid code, sigma of 30 samples | reported | not run | | | 0.91 % | trim |
+| Temperature coefficient after trim | 50 ppm/C | 15.2 ppm/C | 16.0 ppm/C (fast_hot) | 15.2 ppm/C | 16.0 ppm/C (fast_hot) | trim |
+| Temperature coefficient, 30 mismatch samples at tt | 50 ppm/C | not run | | | 33.5 ppm/C (sample 20) | trim |
+| DC PSRR | 45 dB | 93.7 dB | 51.8 dB (slow_cold) | 93.7 dB | 51.8 dB (slow_cold) | psrr |
+| DC PSRR at ss, 2.7 V, 105 C | 45 dB | 41.8 dB | | 41.8 dB | | psrr |
 | PSRR at 100 kHz | reported | 18.0 dB | 16.6 dB (slow_cold) | 17.7 dB | 16.3 dB (slow_cold) | psrr |
-| Phase margin, reference loop | 45 deg | 87.5 deg | 78.4 deg (fast_hot) | 68.2 deg | 59.6 deg (fast_hot) | loop |
+| Phase margin, reference loop | 45 deg | 87.5 deg | 78.5 deg (fast_hot) | 68.2 deg | 59.6 deg (fast_hot) | loop |
 | Phase margin, buffer loop | 45 deg | 58.2 deg | 54.5 deg (fast_hot) | 60.5 deg | 56.4 deg (fast_hot) | loop |
-| Phase margin, x held during the boost | 45 deg | 101.2 deg | 93.8 deg (slow_cold) | stopped | 93.8 deg (slow_cold), tt stopped | loop_boost |
-| Start-up, worst case of the bench | 2 us | 1.34 us | 1.98 us (slow_cold) | 1.47 us | 2.34 us (fast_hot) | startup |
-| Start-up, 10 mismatch samples at tt | 2 us | not run | | | 17.74 us (sample 8) | startup |
-| VREF peak, start-up cases | 1.6 V | 1.244 V | 1.278 V (fast_hot) | 1.245 V | 1.551 V (fast_hot) | startup |
-| vbg peak, start-up cases |  | 1.42 V | 1.52 V (fast_hot) | 1.44 V | 1.78 V (fast_hot) | startup |
-| VREF peak, AVDD step and second boost | 1.6 V | 1.506 V | 1.506 V (tt) | 1.542 V | 1.542 V (tt) | supply |
-| vbg peak, AVDD step and second boost |  | 1.69 V | 1.75 V (slow_cold) | 1.75 V | 1.82 V (slow_cold) | supply |
-| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | 1.06 us | 2.04 us (slow_cold) | 3.00 us | 3.53 us (fast_hot) | supply |
+| Phase margin, x held during the boost | 45 deg | SCH_LB_TT | SCH_LB_WORST | 101.2 deg | 93.8 deg (slow_cold) | loop_boost |
+| Start-up, worst case of the bench | 2 us | SCH_SU_TT | SCH_SU_WORST | 1.48 us | 2.34 us (fast_hot) | startup |
+| Start-up, 10 mismatch samples at tt, 2.7 V | 2 us | not run | | | 8 us or more (sample 8, stuck) | startup_slow_ramp |
+| VREF peak, start-up cases | 1.6 V | SCH_VP_TT | SCH_VP_WORST | 1.245 V | 1.549 V (fast_hot) | startup |
+| vbg peak, start-up cases |  | SCH_BP_TT | SCH_BP_WORST | 1.44 V | 1.78 V (fast_hot) | startup |
+| VREF peak, AVDD step and second boost | 1.6 V | SCH_SP_TT | SCH_SP_WORST | 1.542 V | 1.542 V (tt) | supply |
+| vbg peak, AVDD step and second boost |  | SCH_SB_TT | SCH_SB_WORST | 1.75 V | 1.82 V (slow_cold) | supply |
+| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | SCH_SR_TT | SCH_SR_WORST | 3.03 us | 3.58 us (fast_hot) | supply |
 | Powered-down current | 200 nA at fast_hot | not run | 2.52 nA (fast_hot) | not run | 2.23 nA (fast_hot) | off |
 
-With the three blocks extracted, the psrr and loop benches now find their operating points at every corner by
-Newton iteration, from node sets on the amplifier, on the buffer's x and on the thermal nodes of the drawn
-dummies. The trim bench's sweeps, the psrr bench at 105 C on slow_cold and the boost's hold loop at tt still
-meet a NaN temperature from the drawn npn13G2's self-heating and stop, so those rows are open in
-`signoff/pending` with their reasons. On the schematic the trim bench finishes at fast_hot only. With only the
-amplifier extracted, the loop bench gives 85.1 / 92.1 / 76.1 deg for the reference loop at tt / slow_cold /
-fast_hot (leywake_amp configuration, same day). The extracted layout costs up to 1.35 us of wake-up
-(fast_hot), which leaves 1.9 us of margin to the 5 us limit. With EN high through a 4 us AVDD ramp at
-fast_hot, the extracted circuit takes 2.34 us to start, above the 2 us limit, and one of ten mismatch samples
-at tt starts only at AVDD 2.755 V on the 1 ms ramp, 17.7 us after AVDD passes 2.7 V, because the start-up's
-sense ends the kick before the core is up. Five repairs each broke another row (see the design failures). At
-ss, 2.7 V, 105 C with wcs passives the DC PSRR is 41.8 dB on the schematic (psrr bench, the project's own row
-psrr_dc_slow_hot), below the specification's 45 dB. The stretch goal of a 2 us wake-up is missed at every
-corner. Every row that is not met, and every part that is not built yet, is listed in `signoff/pending`, which
-CI prints.
+Every row is now measured with the three blocks extracted at every corner and sample. The trim bench searches
+the 16 codes at 27 C by DC sweeps and then sweeps the temperature alone at the kept code, and every static
+bench finds its operating point within ngspice's default limits, by Newton iteration or gmin stepping and never
+by a transient fallback. Magic's netlist
+gives each drawn npn13G2 the kit's default self-heating, which ends a DC sweep over temperature in a NaN
+temperature, so `make extracted` writes a copy with `selft=0` on each of them (`layout/no_selfheat.py`), as
+the schematic has. The review of the drawn blocks found that one Q1 unit heats by about 3 mK there, which moves
+VREF by about 40 uV. The DC figures are the
+same on the schematic and extracted, because the extraction adds only capacitance.
+
+Three rows are open. With EN high through a 4 us AVDD ramp at fast_hot, the start-up takes 2.34 us, above its
+2 us limit, because the ramp detector does not trip and the amplifier's output slews behind AVDD. In mismatch
+sample 8 at 2.7 V, the loop falls into a second stable low state on the 1 ms ramp and the core stays at 10 %
+of its current to the end of the run. At ss, 2.7 V, 105 C the DC PSRR is 41.8 dB, because the mirror devices
+of Ir and Ib sit at unequal drain voltages. The start-up's redesign takes these over (see the design review).
+The stretch goal of a 2 us wake-up is missed at every corner, while the TC meets its 30 ppm/C stretch goal at
+the three corners. Every row that is not met, and every part that is not built yet, is listed in `signoff/pending`,
+which CI prints.
 
 ## Ports
 
@@ -160,12 +168,16 @@ configuration in `signoff/`, the four side by side with each line marked by its 
 
     make test
 
-`make test` also draws the blocks. Each command builds the sequencer's
-co-simulation library first (`make` alone does only that). CI runs `.ci/run`, which installs what it needs,
-runs `make test` and prints `signoff/pending`.
+`make test` also draws the blocks and writes the core's extracted netlist without self-heating (`make
+extracted`, which runs `signoff extract` on the core and then `layout/no_selfheat.py`). Each command builds
+the sequencer's co-simulation library first (`make` alone does only that). CI runs `.ci/run`, which installs
+what it needs, runs `make test` and prints `signoff/pending`. Every simulation solves with KLU, except the
+loop_boost bench, which selects Sparse 1.3 for itself because KLU finds no operating point for it at tt. No
+bench has a time limit, so a verdict never depends on the machine's load.
 
 Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, slow and hot
-at low supply, fast and hot at low supply, and passives against transistors), outside CI:
+at low supply, fast and hot at low supply, fast and cold at low supply, and passives against transistors),
+outside CI:
 
     make -k -j 3 crossings
 
@@ -182,6 +194,6 @@ and benches of commit b17221b. Every run gave its figures, and only the DC PSRR 
 | benches/ | the ngspice benches, the CDAC fixture and its generator, and the measurement module |
 | signoff/ | the locked limits and corners, the configuration and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| layout/ | one drawing script per drawn block, the rule script and the picture script |
+| layout/ | one drawing script per drawn block, the rule script, the picture script and the script that turns self-heating off in the core's extracted netlist |
 | crossings/ | the corners and configuration of the crossings, which CI never reads |
 | doc/ | the design review, the design failures, the crossings and the layout pictures |
