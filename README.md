@@ -69,14 +69,14 @@ on 8 cores, took TIME_CI.
 | PSRR at 100 kHz | reported | 18.0 dB | 16.6 dB (slow_cold) | 17.7 dB | 16.3 dB (slow_cold) | psrr |
 | Phase margin, reference loop | 45 deg | 87.5 deg | 78.5 deg (fast_hot) | 68.2 deg | 59.6 deg (fast_hot) | loop |
 | Phase margin, buffer loop | 45 deg | 58.2 deg | 54.5 deg (fast_hot) | 60.5 deg | 56.4 deg (fast_hot) | loop |
-| Phase margin, x held during the boost | 45 deg | SCH_LB_TT | SCH_LB_WORST | 101.2 deg | 93.8 deg (slow_cold) | loop_boost |
-| Start-up, worst case of the bench | 2 us | SCH_SU_TT | SCH_SU_WORST | 1.48 us | 2.34 us (fast_hot) | startup |
+| Phase margin, x held during the boost | 45 deg | 101.2 deg | 93.8 deg (slow_cold) | 101.2 deg | 93.8 deg (slow_cold) | loop_boost |
+| Start-up, worst case of the bench | 2 us | 1.33 us | 1.98 us (slow_cold) | 1.48 us | 2.34 us (fast_hot) | startup |
 | Start-up, 10 mismatch samples at tt, 2.7 V | 2 us | not run | | | 8 us or more (sample 8, stuck) | startup_slow_ramp |
-| VREF peak, start-up cases | 1.6 V | SCH_VP_TT | SCH_VP_WORST | 1.245 V | 1.549 V (fast_hot) | startup |
-| vbg peak, start-up cases |  | SCH_BP_TT | SCH_BP_WORST | 1.44 V | 1.78 V (fast_hot) | startup |
-| VREF peak, AVDD step and second boost | 1.6 V | SCH_SP_TT | SCH_SP_WORST | 1.542 V | 1.542 V (tt) | supply |
-| vbg peak, AVDD step and second boost |  | SCH_SB_TT | SCH_SB_WORST | 1.75 V | 1.82 V (slow_cold) | supply |
-| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | SCH_SR_TT | SCH_SR_WORST | 3.03 us | 3.58 us (fast_hot) | supply |
+| VREF peak, start-up cases | 1.6 V | 1.244 V | 1.278 V (fast_hot) | 1.245 V | 1.549 V (fast_hot) | startup |
+| vbg peak, start-up cases |  | 1.42 V | 1.52 V (fast_hot) | 1.44 V | 1.78 V (fast_hot) | startup |
+| VREF peak, AVDD step and second boost | 1.6 V | 1.506 V | 1.506 V (tt) | 1.542 V | 1.542 V (tt) | supply |
+| vbg peak, AVDD step and second boost |  | 1.69 V | 1.75 V (slow_cold) | 1.75 V | 1.82 V (slow_cold) | supply |
+| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | 1.06 us | 2.03 us (slow_cold) | 3.03 us | 3.58 us (fast_hot) | supply |
 | Powered-down current | 200 nA at fast_hot | not run | 2.52 nA (fast_hot) | not run | 2.23 nA (fast_hot) | off |
 
 Every row is now measured with the three blocks extracted at every corner and sample. The trim bench searches
