@@ -14,8 +14,8 @@ let margins_core = vector(2)
 let margins_buffer = vector(2)
 let light = 0
 while light < 2
-  * Only the load moves the operating point, so the probes' AC levels are altered
-  * without a reset and each AC analysis starts from the last operating point.
+  * Only the load moves the operating point, so the circuit is parsed again only
+  * when the load changes, and the probes' AC levels are altered in between.
   alterparam load = $&light
   reset
 

@@ -4,7 +4,7 @@ Crossings of the specification's ranges
 Leywake is signed off at three corners, typical, slow_cold and fast_hot. Those corners move process, supply,
 temperature and the passives together, so they never show a slow process at a hot, low supply, or fast
 transistors on slow resistors and capacitors. The crossings fill that gap. Each block's shortest bench runs
-once at five further corners, and you compare its figures with the specification's limits by hand, because
+once at six further corners, and you compare its figures with the specification's limits by hand, because
 the crossings configuration holds no rows and judges nothing.
 
 Running the crossings
@@ -12,7 +12,7 @@ Running the crossings
 
 Run them from the project's root::
 
-    make -k -j 3 crossings
+    make -k -j 4 crossings
 
 The target builds the sequencer's co-simulation library first, then runs
 ``signoff sim crossings/leywake.toml BENCH --corner CORNER --out build/crossings/BENCH.CORNER -j 1`` for the
@@ -21,9 +21,10 @@ figures and keeps its deck and log under its own folder. A run that fails, times
 makes the target fail, and ``-k`` lets the other runs finish. The configuration has no layout keys, so every
 figure comes from the schematics.
 
-The run reported here was started with ``make -k -j 8 crossings`` on a machine of eight cores, on 26
-December 2026 from 07:18 to 07:25 UTC; a half-minute sign-off run of the amplifier overlapped its start. It ran on the circuits and benches of commit b17221b,
-from the working tree just before that commit was made, and every one of its 35 runs gave its figures.
+The run reported here was started with ``make -k -j 4 crossings`` on a machine of eight cores, on 26
+December 2026 from 12:42 to 12:50 UTC, while a schematic sign-off simulation used the other cores. It ran on
+the circuits and benches of commit 3557902, from the working tree just before that commit was made, and every
+one of its 42 runs gave its figures.
 
 Corners
 -------
@@ -56,6 +57,12 @@ Corners
      - 105 C
      - bcs
      - 1.08 V
+   * - fast_cold_low
+     - ff
+     - 2.7 V
+     - -40 C
+     - bcs
+     - 1.08 V
    * - slow_fast_passives
      - ss
      - 3.3 V
@@ -70,7 +77,8 @@ Corners
      - 1.2 V
 
 slow_cold is the same corner as the specification's slow_cold. It is repeated here so that every bench runs
-there under the same command.
+there under the same command. fast_cold_low is the corner where the review of the drawn blocks found the
+reference loop's second stable low state on the 1 ms ramp.
 
 Figures
 -------
@@ -79,27 +87,38 @@ The table gives each figure as its bench printed it, at the mid trim code.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 12 12 12 12 12
+   :widths: 26 14 10 10 10 10 10 10
 
    * - Figure
      - Limit
      - slow_cold
      - slow_hot_low
      - fast_hot_low
+     - fast_cold_low
      - slow_fast_passives
      - fast_slow_passives
    * - startup.startup_us
      - max 2
-     - 1.981
+     - 1.982
      - 1.643
      - 1.014
+     - 1.339
      - 0.934
-     - 1.827
+     - 1.828
+   * - startup.stuck_cases
+     - 
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - startup.vref_peak_v
      - max 1.6 (project)
-     - 1.250
-     - 1.259
-     - 1.234
+     - 1.249
+     - 1.258
+     - 1.233
+     - 1.232
      - 1.250
      - 1.240
    * - startup.vbg_peak_v
@@ -107,6 +126,7 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 1.380
      - 1.420
      - 1.449
+     - 1.435
      - 1.448
      - 1.410
    * - supply.vref_peak_v
@@ -114,6 +134,7 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 1.493
      - 1.524
      - 1.326
+     - 1.489
      - 1.528
      - 1.417
    * - supply.vbg_peak_v
@@ -121,64 +142,73 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 1.748
      - 1.670
      - 1.577
+     - 1.673
      - 1.721
-     - 1.619
+     - 1.620
    * - supply.step_recovery_us
      - 
-     - 2.043
-     - 1.471
-     - 1.546
-     - 1.398
-     - 1.896
+     - 2.031
+     - 1.456
+     - 1.630
+     - 0.942
+     - 1.464
+     - 1.883
    * - wake.wakeup_us
      - max 5 (stretch 2)
-     - 2.576
-     - 2.730
-     - 2.076
+     - 2.579
+     - 2.732
+     - 2.079
+     - 1.763
      - 1.806
-     - 2.128
+     - 2.127
    * - wake.vref_ready_v
      - 1.176 to 1.224
      - 1.2000
      - 1.2034
      - 1.1886
+     - 1.1906
      - 1.1931
      - 1.2011
    * - wake.vce_max_v
      - max 1.2 at 3.6 V
-     - 0.949
+     - 0.950
      - 0.714
      - 0.717
+     - 0.957
      - 0.874
      - 0.888
    * - wake.vbg_at_en_v
      - 
-     - 8.3e-08
-     - -8.4e-08
-     - -6.1e-07
-     - -1.0e-07
-     - -4.2e-07
+     - 1.2e-06
+     - 6.4e-06
+     - -4.7e-07
+     - -1.9e-08
+     - -7.4e-08
+     - 5.1e-07
    * - wake.vref_after_ready_mv
      - max 1
      - 2.8e-05
-     - 6.0e-08
-     - 9.0e-07
-     - 1.0e-07
-     - 6.4e-06
+     - 6.2e-07
+     - 1.5e-06
+     - 7.2e-07
+     - 1.0e-06
+     - 7.3e-06
    * - loop.phase_margin_core_deg
      - min 45
-     - 94.52
-     - 88.36
-     - 77.64
-     - 81.88
+     - 94.50
+     - 88.44
+     - 77.69
+     - 83.60
+     - 82.02
      - 92.42
    * - loop.phase_margin_buffer_deg
      - min 45
-     - 60.62
+     - 60.63
      - 60.14
-     - 54.88
-     - 56.45
-     - 59.61
+     - 54.89
+     - 55.60
+     - 56.46
+     - 59.58
    * - loop.op_fallbacks
      - 
      - 0
@@ -186,15 +216,18 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 0
      - 0
      - 0
+     - 0
    * - loop_boost.phase_margin_boost_deg
      - min 45
-     - 93.81
-     - 104.55
-     - 107.28
-     - 102.24
+     - 93.77
+     - 104.54
+     - 107.27
+     - 96.62
+     - 102.21
      - 102.01
    * - loop_boost.op_fallbacks
      - 
+     - 0
      - 0
      - 0
      - 0
@@ -205,6 +238,7 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 51.78
      - 41.81
      - 54.65
+     - 62.87
      - 88.37
      - 94.71
    * - psrr.psrr_100k_db
@@ -212,6 +246,7 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 16.57
      - 15.31
      - 18.94
+     - 20.04
      - 19.62
      - 16.60
    * - psrr.g_headroom_v
@@ -219,6 +254,7 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 0.392
      - 0.445
      - 0.556
+     - 0.501
      - 1.006
      - 1.125
    * - psrr.op_fallbacks
@@ -228,18 +264,21 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 0
      - 0
      - 0
+     - 0
    * - burst.vref_deviation_mv
      - max 0.5
-     - 0.043
-     - 0.152
-     - 0.008
-     - 0.032
-     - 0.050
+     - 0.040
+     - 0.159
+     - 0.005
+     - 0.015
+     - 0.034
+     - 0.046
    * - burst.idd_conversion_ua
      - max 180 at tt
      - 79.3
      - 79.9
      - 96.8
+     - 96.4
      - 97.3
      - 81.0
 
@@ -251,28 +290,35 @@ the figures here only show the trend. The conversion current is the specificatio
 Rows that miss
 --------------
 
-The DC supply rejection misses at slow_hot_low, at 41.81 dB against the specification's 45 dB. The psrr bench
-prints an AVDD to g headroom of 0.445 V there. The Design review, finding DR-3, ties the DC PSRR to that
-headroom. The case is a row of the project's own in the sign-off (psrr_dc_slow_hot), listed in the pending
-list.
+The DC supply rejection misses at slow_hot_low, at 41.81 dB against the specification's 45 dB. vbg alone
+rejects far more there, and the loss is in the level shift, whose mirror devices for Ir and Ib sit at unequal
+drain voltages (finding RD-6 of the design review). The case is a row of the project's own in the sign-off
+(psrr_dc_slow_hot), listed in the pending list.
 
-The stretch goal of a 2 us wake-up is met only at slow_fast_passives (1.81 us). It is missed at slow_cold
-(2.58 us), slow_hot_low (2.73 us), fast_hot_low (2.08 us) and fast_slow_passives (2.13 us). It gates nothing.
+The stretch goal of a 2 us wake-up is met only at fast_cold_low (1.76 us) and slow_fast_passives (1.81 us).
+It is missed at slow_cold (2.58 us), slow_hot_low (2.73 us), fast_hot_low (2.08 us) and fast_slow_passives
+(2.13 us). It gates nothing.
 
 Every other figure meets its row. The start-up at slow_cold, 1.98 us against 2 us, has the least margin.
+At fast_cold_low the startup bench shows no stuck case: on the 1 ms ramp the loop leaves the low state that
+the review found before AVDD reaches 2.7 V, where that case's time starts, so the case reads zero. The low
+state itself is listed in the pending list (rd2_low_state) until the DC bench that counts the loop's
+operating points is built.
 
 Changes since the last run
 --------------------------
 
-The run before this one, at commit 6541d7c, left seven runs without figures: the loop bench timed out or
-fell back at slow_cold, fast_hot_low and slow_fast_passives, the psrr bench fell back at slow_cold and
-slow_fast_passives, and the startup bench's 1 ms ramp case stopped on "Timestep too small" in the core's Q1
-at fast_hot_low. Since then the array dummies run as one diode on dd, the static benches start from node
-sets on the core, the amplifier and the buffer, the boost's hold loop has a bench of its own, and the AVDD
-step and the second boost moved from the startup bench into the supply bench. In this run no operating point
-fell back to a transient. At slow_hot_low and fast_slow_passives the psrr, loop and loop_boost runs needed
-ngspice's dynamic gmin stepping for every operating point, which completed each time, and elsewhere Newton
-iteration converged alone. The 1 ms ramp case finished at fast_hot_low.
+The run before this one, at commit b17221b, ran five corners with Sparse 1.3 and the old start-up measure.
+This run adds fast_cold_low, solves with KLU except in the loop_boost bench, and judges each start-up case
+against the core's on level from the case with EN raised after the ramp. Most figures that both runs give at
+the five corners agree within 0.2 %. The loop bench's phase margins moved by up to 0.14 deg, because it now
+takes 10 points a decade instead of 20. The supply bench's step recovery moved by up to 0.08 us (1.55 to 1.63
+us at fast_hot_low) and the burst bench's vref_deviation_mv by up to 7 uV, because their time step may now
+grow to 50 ns and 20 ns where it was held to 5 ns. vbg at EN and VREF after READY lie at the microvolt level
+and differ more. No operating point fell back to a transient. The loop runs at slow_cold, slow_hot_low and
+fast_slow_passives, the loop_boost runs at slow_hot_low and fast_slow_passives, and the psrr runs at slow_cold
+and fast_slow_passives needed ngspice's dynamic gmin stepping, which completed each time; elsewhere Newton
+iteration converged alone.
 
 What was not run
 ----------------

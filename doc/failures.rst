@@ -343,4 +343,6 @@ CI runs that outgrew two hours of CPU
    5 ns step limit that held every transient to at least 9,000 steps, and into the sequencer's clock, which
    ran through every wake. The benches now use KLU, run the clock only from EN to READY, raise EN 3 us after
    the AVDD ramp and end sooner, limit the step to 50 ns, and run the mismatch samples of the start-up on
-   the two cases that decide it. No bench has a time limit.
+   the two cases that decide it. No bench has a time limit. The wake run at tt with the blocks extracted fell
+   from 172 s to 58 s of CPU with the shorter run, the stopped clock and the step limit, and to 36 s with
+   KLU, with the same figures (development runs of the wake bench).

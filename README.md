@@ -46,7 +46,8 @@ at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff
 and the worst column gives the worst of the three. The sign-off writes its own table to
 `build/signoff/leywake/spec/table.md`, where it calls every figure of a configuration of kind models "on the
 schematic", although the three drawn blocks are extracted there. The last CI run, `.ci/run` on a clean clone
-on 8 cores, took TIME_CI.
+on 8 cores at commit 9c2e296, took 9 min 49 s and 59 CPU minutes, and its extracted figures equal those
+of the table.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
 |---|---|---|---|---|---|---|
@@ -54,7 +55,7 @@ on 8 cores, took TIME_CI.
 | Wake-up to 1 mV of final, from EN | 5 us | 1.85 us | 2.58 us (slow_cold) | 2.18 us | 3.12 us (fast_hot) | wake |
 | Wake-up, 10 mismatch samples at tt | 5 us | not run | | | 2.22 us (sample 1) | wake |
 | VREF after READY, distance from final | 1 mV | 7.3e-07 mV | 2.8e-05 mV (slow_cold) | 0.00019 mV | 0.0091 mV (fast_hot) | wake |
-| vbg when EN rises |  | 9.9e-09 V | 1.2e-06 V (slow_cold) | 1.1e-07 V | -2.2e-06 V (fast_hot) | wake |
+| vbg when EN rises |  | 9.9e-09 V | -1.2e-06 V (fast_hot) | 1.1e-07 V | -2.2e-06 V (fast_hot) | wake |
 | VREF at the end of the boost |  | 1.150 V | 1.122 V (slow_cold) | 1.151 V | 1.108 V (fast_hot) | wake |
 | Largest VCE of any npn13G2, 3.6 V | 1.2 V | 0.899 V | 0.997 V (slow_cold) | 0.830 V | 0.946 V (slow_cold) | wake |
 | VREF at bit decisions, from static | 0.5 mV | 0.025 mV | 0.040 mV (slow_cold) | 0.126 mV | 0.189 mV (fast_hot) | burst |
@@ -182,8 +183,9 @@ outside CI:
     make -k -j 3 crossings
 
 The crossings document gives the figures of the last such run, made on 26 December 2026 on the circuits
-and benches of commit b17221b. Every run gave its figures, and only the DC PSRR at slow and hot at low supply
-(41.8 dB) misses a limit; the stretch goal of a 2 us wake-up is missed at four of the five.
+and benches of commit 3557902, from the schematics. Every one of its 42 runs gave its figures, and only the DC
+PSRR at slow and hot at low supply (41.8 dB) misses a limit; the stretch goal of a 2 us wake-up is missed at
+four of the six.
 
 ## Files
 
