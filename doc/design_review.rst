@@ -284,7 +284,7 @@ Figures named "sign-off run" come from ``signoff run signoff/leywake.toml`` with
      - high
      - The whole circuit's benches simulate the core from a copy of Magic's netlist with selft=0 on every
        npn13G2 (``layout/no_selfheat.py``, through the sign-off's ``extracted`` key), which is sound because
-       one Q1 unit heats by about 3 mK. The trim bench searches the code at 27 C, then sweeps the temperature
+       the review found one Q1 unit heating by about 3 mK. The trim bench searches the code at 27 C, then sweeps the temperature
        alone at the kept code in steps below 7 C. The loop_boost deck solves with Sparse 1.3, where KLU finds
        no operating point at tt.
      - trim bench (``vref_trimmed``, ``vref_trimmed_mismatch`` with 30 samples, ``tc``, the project's own row
@@ -295,10 +295,10 @@ Figures named "sign-off run" come from ``signoff run signoff/leywake.toml`` with
        their time limits; a 2-core machine could not hold it.
      - high
      - KLU solves every bench but loop_boost, the sequencer's clock runs only from EN to READY, EN rises 3 us
-       after the AVDD ramp, the step is limited to 50 ns, the loop benches alter the probes' AC levels instead
-       of parsing the circuit again, and the start-up's mismatch samples run the two cases that decide them
-       (startup_slow_ramp bench). No bench has a time limit.
-     - the CI run named in the README's results table
+       after the AVDD ramp, the time step may grow to 50 ns where it was held to 5 ns, the loop benches alter
+       the probes' AC levels instead of parsing the circuit again, and the start-up's mismatch samples run the
+       two cases that decide them (startup_slow_ramp bench). No bench has a time limit.
+     - the CI run named in the README's results table (9 min 49 s and 59 CPU minutes on 8 cores)
    * - RD-9
      - The README placed dummies among Q1 and Q2, DR-6's row claimed a re-arm on every AVDD power-up, the
        start-up's comment gave a sense trip of 70 to 80 % of vbg, the wake bench said vce1 covers the

@@ -82,13 +82,12 @@ of the table.
 
 Every row is now measured with the three blocks extracted at every corner and sample. The trim bench searches
 the 16 codes at 27 C by DC sweeps and then sweeps the temperature alone at the kept code, and every static
-bench finds its operating point within ngspice's default limits, by Newton iteration or gmin stepping and never
-by a transient fallback. Magic's netlist
-gives each drawn npn13G2 the kit's default self-heating, which ends a DC sweep over temperature in a NaN
-temperature, so `make extracted` writes a copy with `selft=0` on each of them (`layout/no_selfheat.py`), as
-the schematic has. The review of the drawn blocks found that one Q1 unit heats by about 3 mK there, which moves
-VREF by about 40 uV. The DC figures are the
-same on the schematic and extracted, because the extraction adds only capacitance.
+bench finds its operating point within ngspice's default limits, by Newton iteration or gmin stepping and
+never by a transient fallback. Magic's netlist gives each drawn npn13G2 the kit's default self-heating, which
+ends a DC sweep over temperature in a NaN temperature, so `make extracted` writes a copy with `selft=0` on
+each of them (`layout/no_selfheat.py`), as the schematic has. The review of the drawn blocks found that one Q1
+unit heats by about 3 mK there, which moves VREF by about 40 uV. The DC figures are the same on the schematic
+and extracted, because the extraction adds only capacitance.
 
 Three rows are open. With EN high through a 4 us AVDD ramp at fast_hot, the start-up takes 2.34 us, above its
 2 us limit, because the ramp detector does not trip and the amplifier's output slews behind AVDD. In mismatch
@@ -96,8 +95,8 @@ sample 8 at 2.7 V, the loop falls into a second stable low state on the 1 ms ram
 of its current to the end of the run. At ss, 2.7 V, 105 C the DC PSRR is 41.8 dB, because the mirror devices
 of Ir and Ib sit at unequal drain voltages. The start-up's redesign takes these over (see the design review).
 The stretch goal of a 2 us wake-up is missed at every corner, while the TC meets its 30 ppm/C stretch goal at
-the three corners. Every row that is not met, and every part that is not built yet, is listed in `signoff/pending`,
-which CI prints.
+the three corners. Every row that is not met, and every part that is not built yet, is listed in
+`signoff/pending`, which CI prints.
 
 ## Ports
 
