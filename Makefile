@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/leywake_*.py))
 OWN_NETLISTS := build/extracted_own/leywake_core.spice
 
-.PHONY: all typical test pytest layout extracted rules pictures signoff crossings clean
+.PHONY: all typical test pytest layout extracted rules pictures signoff crossings samples clean
 
 all: $(LIBRARY)
 
@@ -76,6 +76,10 @@ crossings: $(CROSSING_RUNS)
 
 $(CROSSING_RUNS): build/crossings/%: $(LIBRARY)
 	signoff sim crossings/leywake.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out $@ -j 1
+
+# every start-up case on the ten mismatch samples at 2.7 V, blocks extracted, outside CI
+samples: $(LIBRARY) $(LAYOUTS) $(OWN_NETLISTS)
+	signoff sim crossings/samples.toml startup --corner tt --out build/samples
 
 clean:
 	rm -rf build

@@ -320,8 +320,51 @@ fast_slow_passives, the loop_boost runs at slow_hot_low and fast_slow_passives, 
 and fast_slow_passives needed ngspice's dynamic gmin stepping, which completed each time; elsewhere Newton
 iteration converged alone.
 
+Mismatch samples on every start-up case
+---------------------------------------
+
+CI runs the start-up's ten mismatch samples only on the two cases that decide them, EN raised after the ramp
+and EN high through the 1 ms ramp (the startup_slow_ramp bench). ``make samples`` runs the whole startup
+bench on the same ten samples at tt and 2.7 V, with the three blocks extracted, through
+``crossings/samples.toml``, which CI never reads. The run reported here was made on 26 December 2026 from
+13:03 to 13:09 UTC on the circuits and benches of commit 85df98b, and every one of its eleven runs gave its
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Case
+     - Worst of the ten samples
+     - Sample
+   * - EN after the ramp
+     - 1.21 us
+     - 8
+   * - EN raised again 1 us after falling
+     - 1.22 us
+     - 8
+   * - EN high through a 1 us ramp
+     - 1.50 us
+     - 8
+   * - EN high through a 2 us ramp
+     - 1.03 us
+     - 8
+   * - EN high through a 4 us ramp
+     - 0.55 us
+     - 3
+   * - EN high through a 1 ms ramp
+     - 8 us or more (stuck)
+     - 8
+   * - 1 us ramp with the latch forced to done
+     - 1.50 us
+     - 8
+
+Only sample 8 on the 1 ms ramp misses the start-up limit, with its core at 10 % of its on level at the end
+of the run, which the startup_slow_ramp bench also shows. VREF peaks at 1.262 V and vbg at 1.279 V over all
+cases and samples.
+
 What was not run
 ----------------
 
 Only these seven benches ran. The trim bench (trimmed error and temperature coefficient) and the off bench
-(powered-down current) were not run at the crossings, and no mismatch samples were drawn.
+(powered-down current) were not run at the crossings, and no mismatch samples were drawn at the crossings.

@@ -186,6 +186,13 @@ and benches of commit 3557902, from the schematics. Every one of its 42 runs gav
 PSRR at slow and hot at low supply (41.8 dB) misses a limit; the stretch goal of a 2 us wake-up is missed at
 four of the six.
 
+Run the whole startup bench on the ten mismatch samples at 2.7 V with the blocks extracted, outside CI (CI
+runs those samples on the two cases that decide them):
+
+    make samples
+
+The crossings document gives that run's figures too.
+
 ## Files
 
 | Folder | Contents |
