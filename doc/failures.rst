@@ -325,7 +325,8 @@ Trim sweeps that lost the operating point after extraction
    the code from the mid code to the kept one at every temperature, still started gmin stepping at the first
    cold step, and a temperature sweep at the kept code in 13 C steps lost the operating point between
    -27 C and -40 C (development runs at tt). Sweeping the temperature alone at the kept code, in steps of
-   6.7 C down to -40 C and 6.5 C up to 105 C, converges by Newton iteration at every corner.
+   6.7 C down to -40 C and 6.5 C up to 105 C, converges by Newton iteration at the three corners and in
+   each of the 30 mismatch samples (CI run of 9c2e296).
 
 Boost hold loop that KLU could not solve at tt
    With KLU as the linear solver, the loop_boost bench found no operating point at tt: gmin stepping,
@@ -339,8 +340,8 @@ CI runs that outgrew two hours of CPU
    With the three blocks extracted, one CI run took several hundred CPU minutes, and the static benches
    needed time limits that made a row's verdict depend on the machine's load. Most of the time went into
    Sparse 1.3 factoring a matrix that the CDAC fixture, the decoupling capacitor's units and the extracted
-   rppd chains make large (the loop bench spent 108 s at tt in its AC points, and 8 s with KLU), into a
-   5 ns step limit that held every transient to at least 9,000 steps, and into the sequencer's clock, which
+   rppd chains make large (the loop bench took 108 s at tt with Sparse 1.3 and 8 s with KLU), into a 5 ns
+   step limit that held the 46 us wake run to at least 9,200 steps, and into the sequencer's clock, which
    ran through every wake. The benches now use KLU, run the clock only from EN to READY, raise EN 3 us after
    the AVDD ramp and end sooner, limit the step to 50 ns, and run the mismatch samples of the start-up on
    the two cases that decide it. No bench has a time limit. The wake run at tt with the blocks extracted fell
