@@ -8,12 +8,7 @@ Leywake start-up on the 1 ms ramp
 .include cdac_idle.sp
 
 * no clock: the start-up alone is judged
-.param clk_start=1 clk_pulses=1
-
-* EN rises at en_on
-.param en_on=8u
-ven en_src 0 PWL(0 0 {en_on} 0 {en_on+5n} {dvdd})
-ren en_src EN 1k
+.include enable.sp
 
 .control
 set wr_singlescale

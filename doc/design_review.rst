@@ -86,7 +86,7 @@ Findings of the first review
      - The wake-up budget at slow_cold leaves 0.1 us for extraction.
      - high
      - Covered by the fixes of DR-4 and DR-11, with a target of 3.5 us at the worst schematic corner.
-     - wake bench (``wakeup``) at every corner: 2.26 us worst on the schematic (slow_cold) and 3.08 us worst
+     - wake bench (``wakeup``) at every corner: 2.58 us worst on the schematic (slow_cold) and 3.12 us worst
        extracted (fast_hot) in the runs of the README's results table
 
 Cases of the second review
@@ -141,15 +141,15 @@ the schematics (see the crossings document).
        core first collapses and takes 3.29 us to start.
      - high
      - A defined powered-down state: vbg and g pulled to AVSS, o1 and pb held at AVDD while EN is low. The
-       wake and burst benches raise EN 7 us after the ramp and print vbg at EN.
+       wake and burst benches raise EN 3 us after the ramp, once every node has settled, and print vbg at EN.
      - wake bench (``wakeup``, ``vbg_at_en_v`` printed), startup bench's re-enable case (``startup``)
    * - RC-2
      - The 56 dummies on c1 have base and emitter at AVSS, so their VCE of 1.22 to 1.29 V exceeds 1.2 V, and
        ``vce_max_v`` reads Q1 and Q2 only.
      - high
      - The dummies first had base and emitter on e; they now run as one diode on dd (collector and base
-       together, emitter on AVSS, see RC-4), so their VCE is zero. ``vce_max_v`` is the largest VCE over
-       every npn13G2.
+       together, emitter on AVSS, see RC-4), so their VCE is one base-emitter voltage. ``vce_max_v`` is the
+       largest VCE over every npn13G2, the dummies' included.
      - wake bench at 3.6 V (``vce_max``)
    * - RC-3
      - The DC PSRR is 41.9 dB at ss, 2.7 V, 105 C with wcs passives, and the rejection at 100 kHz is 15 to
@@ -164,18 +164,15 @@ the schematics (see the crossings document).
      - The static benches need 3000 Newton steps, fail gmin and source stepping at some corners, and fall back
        to a transient operating point that can end in a wrong state.
      - high
-     - Mostly mended. An npn13G2 with its base-emitter junction below about 0.25 V keeps ngspice's Newton
+     - Mended. An npn13G2 with its base-emitter junction below about 0.25 V keeps ngspice's Newton
        iteration from converging (a one-transistor deck shows it), so the 56 off dummies left every operating
        point to gmin stepping. The dummies now run as one diode on dd with 0.5 uA from the bias, the 3000
-       Newton steps are gone, and a run whose operating point falls back to a transient fails. With the three
-       blocks extracted, node sets on the amplifier's nodes, on the buffer's x and on the thermal nodes of the
-       extracted dummies (whose self-heating the extraction cannot turn off) let the psrr and loop benches
-       converge by Newton iteration at every corner. Still failing: the trim bench's DC sweeps, the psrr
-       bench at 105 C on slow_cold, and the loop_boost bench at tt, where a NaN temperature from the drawn
-       npn13G2 still starts gmin stepping; the sign-off stops those runs.
+       Newton steps are gone, and a run whose operating point falls back to a transient fails. Node sets on
+       the amplifier's nodes and on the buffer's x start the static benches, and since RD-7 the core's
+       extracted netlist has no self-heating, so every static bench finds its operating point at every corner
+       and sample by Newton iteration or gmin stepping (loop_boost with Sparse 1.3).
      - psrr, loop and loop_boost benches (``psrr_dc``, ``phase_margin_core``, ``phase_margin_buffer``,
-       ``phase_margin_boost``, with ``op_fallbacks`` printed and a fallback voiding the run); the remaining
-       misses are listed in ``signoff/pending``
+       ``phase_margin_boost``, with ``op_fallbacks`` printed and a fallback voiding the run) and trim bench
    * - RC-5
      - The amplifier carries about 25 devices of start-up help and a second ramp detector, and vbg peaks at
        1.43 V during a wake at typical.
@@ -200,7 +197,7 @@ the schematics (see the crossings document).
      - medium
      - The boost takes its mirror from its own diode, switched with the boost, so pb no longer carries it.
      - wake bench (``wakeup``), at most 2.73 us on the schematic at every corner and crossing (crossings run
-       of b17221b)
+       of 3557902)
    * - RC-8
      - The loop that holds x through M2 while BOOST is high is checked by no bench.
      - medium

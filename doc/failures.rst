@@ -326,7 +326,8 @@ Trim sweeps that lost the operating point after extraction
    cold step, and a temperature sweep at the kept code in 13 C steps lost the operating point between
    -27 C and -40 C (development runs at tt). Sweeping the temperature alone at the kept code, in steps of
    6.7 C down to -40 C and 6.5 C up to 105 C, converges by Newton iteration at the three corners and in
-   each of the 30 mismatch samples (CI run of 9c2e296).
+   each of the 30 mismatch samples (CI run of 9c2e296). The node sets on the dummies' thermal nodes
+   were needless after that and were removed from the static and loop benches.
 
 Boost hold loop that KLU could not solve at tt
    With KLU as the linear solver, the loop_boost bench found no operating point at tt: gmin stepping,
