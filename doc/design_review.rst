@@ -295,7 +295,7 @@ Figures named "sign-off run" come from ``signoff run signoff/leywake.toml`` with
        after the AVDD ramp, the time step may grow to 50 ns where it was held to 5 ns, the loop benches alter
        the probes' AC levels instead of parsing the circuit again, and the start-up's mismatch samples run the
        two cases that decide them (startup_slow_ramp bench). No bench has a time limit.
-     - the CI run named in the README's results table (10 min 54 s and 65 CPU minutes on 8 cores)
+     - the CI run named in the README's results table (9 min 27 s and 59 CPU minutes on 8 cores)
    * - RD-9
      - The README placed dummies among Q1 and Q2, DR-6's row claimed a re-arm on every AVDD power-up, the
        start-up's comment gave a sense trip of 70 to 80 % of vbg, the wake bench said vce1 covers the

@@ -46,7 +46,7 @@ at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff
 and the worst column gives the worst of the three. The sign-off writes its own table to
 `build/signoff/leywake/spec/table.md`, where it calls every figure of a configuration of kind models "on the
 schematic", although the three drawn blocks are extracted there. The last CI run, `.ci/run` on a clean clone
-on 8 cores at commit 5041bf6, took 10 min 54 s and 65 CPU minutes, and its extracted figures equal those
+on 8 cores at commit 50f0c99, took 9 min 27 s and 59 CPU minutes, and its extracted figures equal those
 of the table.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
