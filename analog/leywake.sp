@@ -25,7 +25,7 @@ xalv AVDD DVDD AVSS alive_hv ALIVE leywake_shifter_down
 xcore  AVDD AVSS vbg g n1 n2 short0 short1 short2 short3 dd leywake_core
 xamp   AVDD AVSS en_hv enb_hv pb n1 n2 o1 vbg leywake_amp
 xbias  AVDD AVSS en_hv enb_hv g pb dd leywake_bias
-xstart AVDD AVSS en_hv enb_hv pb g o1 vbg n1 n2 alive_hv leywake_startup
+xstart AVDD AVSS en_hv enb_hv g o1 n2 alive_hv leywake_startup
 
 * buffer, boost and decoupling
 xbuf   AVDD AVSS en_hv enb_hv boost_hv boostb_hv pb vbg g VREF VREF bx bx leywake_buffer

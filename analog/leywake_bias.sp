@@ -2,10 +2,10 @@
 .subckt leywake_bias AVDD AVSS en enb g pb dd
 
 * Set pb with a PMOS diode, 6 uA
-xmpd pb pb AVDD AVDD sg13_hv_pmos w=6u l=4u ng=2 ad=2.4p as=2.4p pd=13.6u ps=13.6u
+xmpd pb pb AVDD AVDD sg13_hv_pmos w=12u l=2u ng=2 ad=4.8p as=4.8p pd=25.6u ps=25.6u
 
 * Feed the core's array dummies, 0.5 uA, off with pb while en is low
-xmdd dd pb AVDD AVDD sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u ; a twelfth of xmpd
+xmdd dd pb AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u ; a twelfth of xmpd
 
 * Follow g with Mf, matched to Mr
 xmf pb g sf AVSS sg13_hv_nmos w=4.8u l=1u ng=1 ad=1.92p as=1.92p pd=10.4u ps=10.4u

@@ -2,13 +2,13 @@
 .subckt leywake_buffer AVDD AVSS en enb boost boostb pb vbg g vref_sense VREF x x_sense
 
 * mirror Ir from the bias, 5 uA
-xmpr g pb AVDD AVDD sg13_hv_pmos w=5u l=4u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
+xmpr g pb AVDD AVDD sg13_hv_pmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
 
 * lift g one VGS above vbg (Mr, fixed by the contract)
 xmr g g vbg AVSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
 
 * source Ib, 50 uA in fingers of Ir's width so that the ratio sets VREF
-xmpb x pb AVDD AVDD sg13_hv_pmos w=50u l=4u ng=10 ad=10p as=12p pd=54u ps=64.8u
+xmpb x pb AVDD AVDD sg13_hv_pmos w=100u l=2u ng=10 ad=20p as=24p pd=108u ps=129.6u
 
 * Isolate M1 while boost is high, so x keeps its charge and VREF gets none of it.
 * The bulk sits on x to keep the threshold low when x falls to VREF in a droop.
@@ -26,7 +26,7 @@ xrx c AVSS AVSS rppd w=1u l=35u
 
 * shift x down about 1.1 V with a long follower on 2.5 uA
 xms AVDD x y AVSS sg13_hv_nmos w=0.5u l=2u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
-xmps nb pb AVDD AVDD sg13_hv_pmos w=2.5u l=4u ng=1 ad=1p as=1p pd=5.8u ps=5.8u
+xmps nb pb AVDD AVDD sg13_hv_pmos w=5u l=2u ng=1 ad=2p as=2p pd=10.8u ps=10.8u
 xmn0 nb nb AVSS AVSS sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 xmn1 y nb AVSS AVSS sg13_hv_nmos w=2u l=2u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 

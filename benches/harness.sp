@@ -6,12 +6,14 @@
 .param tr0=0 tr1=0 tr2=0 tr3=1
 .param clk_start=0 clk_pulses=1e9 avdd_start=1u avdd_ramp=4u
 .param avdd_first={vdd} avdd_second={vdd} avdd_step_at=1
+.param dip_at=2 dip_level=0.8 dip_fall=1u dip_hold=20u dip_rise=50u
 
 * the idle CDAC's sample switch closes with the supplies, from zero
 .param idle_samp_start=0
 
-* supplies from zero: DVDD first, then AVDD
-vavdd AVDD 0 PWL(0 0 {avdd_start} 0 {avdd_start+avdd_ramp} {avdd_first} {avdd_step_at} {avdd_first} {avdd_step_at+100n} {avdd_second})
+* supplies from zero: DVDD first, then AVDD, with an optional step and dip
+vavdd AVDD 0 PWL(0 0 {avdd_start} 0 {avdd_start+avdd_ramp} {avdd_first} {avdd_step_at} {avdd_first} {avdd_step_at+100n} {avdd_second}
++ {dip_at} {avdd_second} {dip_at+dip_fall} {dip_level} {dip_at+dip_fall+dip_hold} {dip_level} {dip_at+dip_fall+dip_hold+dip_rise} {avdd_second})
 vdvdd DVDD 0 PWL(0 0 2u {dvdd})
 vlogic DVDDL 0 PWL(0 0 2u {dvdd})
 

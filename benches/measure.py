@@ -215,37 +215,47 @@ def on_levels(table, vbg_nominal=1.2, window=0.1):
     return core, vbg
 
 
-def startup(tables, avdd_ok=2.7, reference="en_after_ramp", band=0.1):
-    """tables: {case: table}; a case named ramp_* times from AVDD reaching avdd_ok, any other from the last EN rise.
+def rises(time, values, level):
+    """Every moment at which values rise through level."""
+    moments, moment = [], None
+    while True:
+        try:
+            moment = crossing(time, values, level, "rise", after=moment)
+        except MeasureError:
+            return moments
+        moments.append(moment)
+
+
+def startup(tables, avdd_ok=2.7, reference="en_after_ramp", band=0.1, core_off=0.3):
+    """tables: {case: table}; a case named ramp_* or dip times from AVDD last rising through avdd_ok, any other
+    from the last EN rise.
 
     Every case is judged against the core current and vbg at the end of the reference case, so that a case
     whose core sticks at a low level or stays dead fails. Such a case is given the whole time from its start
-    to the end of its run, and is counted in stuck_cases.
+    to the end of its run, and is counted in stuck_cases. Where a case records alive_hv, alive_wrong_us adds up
+    the time in which AVDD is up, alive_hv is high and the core is below core_off of its on level.
     """
     if not tables:
         raise MeasureError("no start-up case")
     if reference not in tables:
         raise MeasureError(f"no reference case {reference}")
     core_on, vbg_on = on_levels(tables[reference])
-    figures = {"core_on": core_on, "stuck_cases": 0}
+    figures = {"core_on": core_on, "stuck_cases": 0, "alive_wrong_us": 0.0}
     for case, table in sorted(tables.items()):
         time, core = column(table, "time"), column(table, "icore")
-        if case.startswith("ramp"):
-            # At the low-supply corner AVDD tops out at exactly the limit, so its last 0.1 % counts as reaching it.
-            avdd = column(table, "v(avdd)")
-            start = crossing(time, avdd, min(avdd_ok, 0.999 * max(avdd)), "rise")
+        avdd = column(table, "v(avdd)")
+        # At the low-supply corner AVDD tops out at exactly the limit, so its last 0.1 % counts as reaching it.
+        avdd_up = min(avdd_ok, 0.999 * max(avdd))
+        if case.startswith("ramp") or case == "dip":
+            moments = rises(time, avdd, avdd_up)
+            if not moments:
+                raise MeasureError(f"case {case}: AVDD never reaches {avdd_up:g} V")
         else:
             en = column(table, "v(en)")
-            rises, moment = [], None
-            while True:
-                try:
-                    moment = crossing(time, en, max(en) / 2, "rise", after=moment)
-                except MeasureError:
-                    break
-                rises.append(moment)
-            if not rises:
+            moments = rises(time, en, max(en) / 2)
+            if not moments:
                 raise MeasureError(f"case {case}: EN never rises")
-            start = rises[-1]
+        start = moments[-1]
         if start >= time[-1]:
             raise MeasureError(f"case {case}: the run ends before the case starts")
         vbg_end = column(table, "v(xdut.vbg)")[-1]
@@ -256,8 +266,46 @@ def startup(tables, avdd_ok=2.7, reference="en_after_ramp", band=0.1):
         else:
             moment = max(start, settled_at(time, core, core_on, band * core_on))
         figures[f"startup_{case}_us"] = (moment - start) * 1e6
+        if "v(xdut.alive_hv)" in table:
+            alive = column(table, "v(xdut.alive_hv)")
+            wrong = sum(t1 - t0 for t0, t1, a, v, c in zip(time, time[1:], alive, avdd, core)
+                        if v >= avdd_up and a > v / 2 and c < core_off * core_on)
+            figures[f"alive_wrong_{case}_us"] = wrong * 1e6
+            figures["alive_wrong_us"] += wrong * 1e6
     figures["startup_us"] = max(value for name, value in figures.items()
                                 if name.startswith("startup_") and name.endswith("_us"))
+    return figures
+
+
+def operating_points(tables, floor=0.05, ceiling=1.3, dead_band=1e-9):
+    """tables: {supply: table of v(vbg) and i(vforce) over a rising ramp of vbg}; the most sign changes of the
+    forcing current between floor and ceiling.
+
+    The loop is in equilibrium wherever the source that forces vbg carries no current. A change of sign counts
+    only once the current has left the dead band on the other side, so that picoamperes around an off circuit
+    are not counted. The zero state below floor is not counted.
+    """
+    if not tables:
+        raise MeasureError("no ramp of vbg")
+    figures = {}
+    for supply, table in sorted(tables.items()):
+        vbg, current = column(table, "v(vbg)"), column(table, "i(vforce)")
+        if min(vbg) > floor or max(vbg) < ceiling:
+            raise MeasureError(f"ramp {supply}: vbg spans only {min(vbg):.3g} to {max(vbg):.3g} V")
+        if any(later < earlier - 1e-3 for earlier, later in zip(vbg, vbg[1:])):
+            raise MeasureError(f"ramp {supply}: vbg falls")
+        count, sign = 0, 0
+        for voltage, value in zip(vbg, current):
+            if not floor <= voltage <= ceiling or abs(value) <= dead_band:
+                continue
+            now = 1 if value > 0 else -1
+            if sign and now != sign:
+                count += 1
+            sign = now
+        if not sign:
+            raise MeasureError(f"ramp {supply}: the forcing current never leaves the dead band")
+        figures[f"operating_points_{supply}"] = count
+    figures["operating_points"] = max(figures.values())
     return figures
 
 
@@ -271,8 +319,8 @@ def op_fallbacks(log):
 # Command line: python3 -m benches.measure BENCH, in the run folder given by SIGNOFF_DIR
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("wake", "burst", "startup", "supply", "oplog"):
-        raise MeasureError("usage: python3 -m benches.measure wake|burst|startup|supply|oplog")
+    if len(arguments) != 1 or arguments[0] not in ("wake", "burst", "startup", "supply", "points", "oplog"):
+        raise MeasureError("usage: python3 -m benches.measure wake|burst|startup|supply|points|oplog")
     bench = arguments[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if bench == "oplog":
@@ -293,6 +341,11 @@ def main(arguments):
         cases = {path.stem.removeprefix("startup_"): read_table(path) for path in sorted(folder.glob("startup_*.txt"))}
         figures = startup(cases)
         figures.update(peaks(cases))
+    elif bench == "points":
+        ramps = {path.stem.removeprefix("points_"): read_table(path) for path in sorted(folder.glob("points_*.txt"))}
+        if len(ramps) != 2:
+            raise MeasureError(f"{len(ramps)} ramps of vbg, not one at each end of the supply range")
+        figures = operating_points(ramps)
     else:
         cases = {name: read_table(folder / f"{name}.txt") for name in ("step", "reboost")}
         figures = peaks(cases)

@@ -10,10 +10,10 @@ Leywake start-up cases
 * no clock: the start-up alone is judged
 .include enable.sp
 
-* force the start-up latch to its done state in the first half of the AVDD ramp, for the last case
+* force the core monitor to its core-up state in the first half of the AVDD ramp, for the last case
 .param force=0
 vforce force_window 0 PWL(0 0 {avdd_start} 0 {avdd_start+1n} {force} {avdd_start+avdd_ramp/2} {force} {avdd_start+avdd_ramp/2+1n} 0)
-bforce AVDD xdut.xstart.done I = v(force_window) * (v(AVDD) - v(xdut.xstart.done)) / 10k
+bforce xdut.xstart.low 0 I = v(force_window) * v(xdut.xstart.low) / 10k
 
 .control
 set wr_singlescale
@@ -22,7 +22,7 @@ set wr_vecnames
 * EN after the ramp
 tran 1n 14u 0 50n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_en_after_ramp.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+wrdata startup_en_after_ramp.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 
 * EN raised again 1 us after falling
 alterparam en_off=12u
@@ -30,7 +30,7 @@ alterparam en_again=13u
 reset
 tran 1n 18u 0 50n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_en_again.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+wrdata startup_en_again.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 
 * EN high through a 1 us ramp
 alterparam en_on=2u
@@ -41,33 +41,43 @@ alterparam avdd_ramp=1u
 reset
 tran 1n 10u 0 50n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_ramp_1us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+wrdata startup_ramp_1us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 
 * EN high through 2 us and 4 us ramps, between the ramp detector's trip and o1's slew
 alterparam avdd_ramp=2u
 reset
 tran 1n 11u 0 50n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_ramp_2us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+wrdata startup_ramp_2us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 alterparam avdd_ramp=4u
 reset
 tran 1n 13u 0 50n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_ramp_4us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+wrdata startup_ramp_4us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 
 * EN high through a 1 ms ramp
 alterparam avdd_ramp=1m
 reset
 tran 10n 1.01m 0 1u uic
 let icore = v(xdut.xcore.e)
-wrdata startup_ramp_1ms.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+wrdata startup_ramp_1ms.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 
-* EN high through a 1 us ramp with the latch forced to done
+* EN high through a 1 us ramp with the monitor forced to core-up
 alterparam avdd_ramp=1u
 alterparam force=1
 reset
 tran 1n 10u 0 50n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_ramp_forced_done.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+wrdata startup_ramp_forced_up.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
+
+* EN high through an AVDD dip to 0.8 V for 20 us, back over 50 us
+alterparam force=0
+alterparam avdd_ramp=4u
+alterparam avdd_step_at=20u
+alterparam dip_at=25u
+reset
+tran 1n 110u 0 50n uic
+let icore = v(xdut.xcore.e)
+wrdata startup_dip.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 .endc
 .end

@@ -17,7 +17,7 @@ set wr_vecnames
 * EN after the ramp, the reference for the core's on level
 tran 1n 14u 0 50n uic
 let icore = v(xdut.xcore.e)
-wrdata startup_en_after_ramp.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+wrdata startup_en_after_ramp.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 
 * EN high through a 1 ms ramp, where the sense's trip point decides
 alterparam en_on=2u
@@ -26,6 +26,6 @@ alterparam avdd_ramp=1m
 reset
 tran 10n 1.01m 0 1u uic
 let icore = v(xdut.xcore.e)
-wrdata startup_ramp_1ms.txt v(avdd) v(en) icore v(vref) v(xdut.vbg)
+wrdata startup_ramp_1ms.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 .endc
 .end

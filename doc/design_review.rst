@@ -51,11 +51,11 @@ Findings of the first review
      - With EN and DVDD up before AVDD, en never clears the start-up latch, and the shifters are undefined
        while DVDD is absent.
      - high
-     - The start-up re-arms on every AVDD power-up from zero and every en rise, and the shifters are low
-       without DVDD. It does not re-arm when AVDD dips to 0.8 V and comes back with EN high, because its
-       latch holds through the dip (RD-4, not mended yet).
-     - startup bench: EN high through a 1 us and a 1 ms ramp, EN raised again, and a 1 us ramp with the
-       latch forced to done in its first half; the dip is listed in ``signoff/pending`` (``rd4_dip``)
+     - The start-up has no latch since its redesign (RD-4). Its decision node starts high on every AVDD ramp
+       and every en rise, and a seed current keeps the comparator deciding while the loop is dead, so it
+       kicks on every power-up, every dip and every en rise. The shifters are low without DVDD.
+     - startup bench: EN high through 1, 2, 4 us and 1 ms ramps, EN raised again, a 1 us ramp with the core
+       monitor forced to "core up" in its first half, and the dip (``dip``)
    * - DR-7
      - READY follows EN alone, so it rises with VREF at zero during a slow ramp or during the boost.
      - high
@@ -155,11 +155,11 @@ the schematics (see the crossings document).
      - The DC PSRR is 41.9 dB at ss, 2.7 V, 105 C with wcs passives, and the rejection at 100 kHz is 15 to
        20 dB at every corner.
      - high
-     - Not mended. One attempt, Ir's mirror device at twice its length, met 45.6 dB on the schematic but lifted
-       VREF to 1.63 V on the 4 us ramp at fast_hot with the blocks extracted (see the design failures). The
-       100 kHz figure is printed.
-     - psrr bench (``psrr_dc``, the project's own row ``psrr_dc_slow_hot``, ``psrr_100k_db`` printed); listed
-       in ``signoff/pending``
+     - Mended with the redesign. One earlier attempt, Ir's mirror device at twice its length, met 45.6 dB but
+       lifted VREF on the 4 us ramp (see the design failures). With every device on pb twice as wide and half
+       as long (RD-6) the DC figure is 56.1 dB there, and with the amplifier folded and compensated into its
+       cascode the rejection at 100 kHz is 43 to 49 dB (sign-off run).
+     - psrr bench (``psrr_dc``, the project's own row ``psrr_dc_slow_hot``, ``psrr_100k_db`` printed)
    * - RC-4
      - The static benches need 3000 Newton steps, fail gmin and source stepping at some corners, and fall back
        to a transient operating point that can end in a wrong state.
@@ -177,21 +177,20 @@ the schematics (see the crossings document).
      - The amplifier carries about 25 devices of start-up help and a second ramp detector, and vbg peaks at
        1.43 V during a wake at typical.
      - high
-     - Every start-up aid moved into the start-up block with one ramp detector, and the amplifier is a plain
-       two-stage Miller amplifier.
+     - Every start-up aid moved into the start-up block, whose redesign cut it from 56 transistors to 25, with
+       no latch and no ramp detector. The amplifier keeps a limiter in M5's source and a clamp that keeps M5 above 3
+       uA, both parts of its output stage. vbg peaks at 1.48 V in the start-up cases (sign-off run).
      - startup bench (``startup``, ``vbg_peak_v`` printed), loop bench (``phase_margin_core``)
    * - RC-6
      - An AVDD step from 2.7 to 3.6 V in 100 ns lifts vbg to 1.85 V and VREF to 1.50 V, and ramps between 1.2
        and 2.5 V/us are not covered.
      - high
-     - Not mended after four attempts (see the design failures). The last one doubled the ramp detector's
-       capacitor, so that it trips near 1 V/us: the 2 us ramp is now covered and the step's peaks are
-       lower, but with the three blocks extracted the 4 us ramp at fast_hot misses the startup row (2.34 us);
-       the project's own row vref_peak is met (1.551 V there). The 2 us and 4 us ramps are in the startup bench
-       and the step in the supply bench, and both print the peaks.
-     - startup bench (the 2 us and 4 us ramps, the project's own row ``vref_peak``) and supply bench (the step,
-       ``step_recovery_us``, ``vbg_peak_v``, the project's own row ``vref_peak_supply``); listed in
-       ``signoff/pending``
+     - Mended with the redesign after four earlier attempts (see the design failures). o1 has no capacitor to
+       vbg and follows AVDD on M5's gate capacitance, and M5 is limited to 1.5 times its working current, so
+       the step lifts VREF to at most 1.30 V and vbg to 1.48 V, and the 1, 2 and 4 us ramps start without a
+       peak above 1.25 V (sign-off run).
+     - startup bench (the 1, 2 and 4 us ramps, the project's own row ``vref_peak``) and supply bench (the
+       step, ``step_recovery_us``, ``vbg_peak_v``, the project's own row ``vref_peak_supply``)
    * - RC-7
      - The boost's edges kick g and vbg, and the reference loop needs 0.9 us to recover after the boost.
      - medium
@@ -222,8 +221,9 @@ Review of the drawn blocks
 
 The circuit with its core, amplifier and start-up drawn was reviewed after it landed, by reading its netlists
 and waveforms and by running the startup, psrr and trim benches at more supplies, ramps and corners. RD-2 to
-RD-6 are faults of the start-up, the amplifier and the level shift, which the start-up's redesign mends.
-Figures named "sign-off run" come from ``signoff run signoff/leywake.toml`` with the three blocks extracted.
+RD-6 are faults of the start-up, the amplifier and the level shift, which the redesign of the start-up and the
+amplifier answers. Figures named "sign-off run" come from ``signoff run signoff/leywake.toml`` with the three
+blocks extracted, on the circuits of the commit that lands the redesign.
 
 .. list-table::
    :header-rows: 1
@@ -248,32 +248,50 @@ Figures named "sign-off run" come from ``signoff run signoff/leywake.toml`` with
      - At ff, 2.7 V, -40 C on the 1 ms ramp the loop holds a second stable low state with ALIVE high, because
        n1 and n2 rise above the amplifier's input range when the core is nearly off.
      - high
-     - Not mended yet (start-up redesign).
-     - none yet; listed in ``signoff/pending`` (``rd2_low_state``); the ``fast_cold_low`` crossing runs the case
+     - Mended. The input pair folds into 33 kOhm resistors whose drop a replica of the cascodes holds at 0.3 V,
+       so the pair's drains sit 0.3 V below AVDD and the pair keeps its gain with n1 and n2 at AVDD. With vbg
+       ramped from 0 to 1.3 V from all nodes at zero, the forcing current changes sign once, near 1.2 V, at
+       2.7 and 3.6 V at every corner. The 1 ms ramp starts before AVDD reaches 2.7 V at every corner and
+       in the ten mismatch samples at 2.7 V.
+     - operating_points bench (the project's own row ``operating_points``, exactly 1), startup and
+       startup_slow_ramp benches (the 1 ms ramp)
    * - RD-3
      - The kick ends on the bias current, at 69 to 100 % of vbg, which leaves the core at 15 to 44 % of its
        current.
      - high
-     - Not mended yet (start-up redesign).
-     - none yet; listed in ``signoff/pending`` (``rd3_kick_end``)
+     - Mended. A comparator weighs n2 against a drop below AVDD set by a copy of the bias (vbg over 667 kOhm
+       through a follower on g) in a resistor matched to RL, plus half the seed. The kick ends once the core's
+       own current passes 60 % of its value at 27 C (77 % at -40 C, 48 % at 105 C, because RL's drop is PTAT
+       and the reference's is not), and the comparator calls the core low again below 48 % at 27 C.
+     - startup bench (every case judged against the core's current, ``startup``)
    * - RD-4
      - With EN high, an AVDD dip to 0.8 V and back never re-arms the start-up, and ALIVE and READY stay high
        while VREF wanders.
      - high
-     - Not mended yet (start-up redesign).
-     - none yet; listed in ``signoff/pending`` (``rd4_dip``)
+     - Mended. The comparator has no latch, its decision node starts high on every AVDD ramp and every en
+       rise, and a seed current of about 1 uA keeps it deciding while the loop is dead, so ALIVE follows the
+       core and every loss of the core kicks again. ALIVE rises 0.2 to 0.5 us after the core is up and
+       falls at once, so the 200 ns drop of n2 that the kick itself causes does not reach the sequencer.
+     - startup bench, the case ``dip`` (AVDD from the corner's supply to 0.8 V for 20 us and back over 50 us,
+       timed from AVDD back at 2.7 V), with ``alive_wrong_us`` printed
    * - RD-5
      - A ramp just below the ramp detector's trip overdrives vbg to 1.78 V and VREF to 1.55 V at fast_hot, and
        the start-up takes 2.34 us.
      - high
-     - Not mended yet (start-up redesign).
-     - startup bench (the 4 us ramp, ``startup``); listed in ``signoff/pending``
+     - Mended. The amplifier is compensated into its NMOS cascode's source, so o1 carries no capacitor to vbg
+       and follows AVDD on M5's gate capacitance at any ramp rate, and a limiter in M5's source holds M5 to
+       1.5 times its working current. The ramp detector is gone. In the sign-off run the 4 us ramp starts in
+       0.96 us at fast_hot and VREF peaks at 1.25 V in every start-up case.
+     - startup bench (the 1, 2 and 4 us ramps, ``startup``, the project's own row ``vref_peak``) and supply
+       bench (the AVDD step, the project's own row ``vref_peak_supply``)
    * - RD-6
      - The DC PSRR is 41.8 dB at ss, 2.7 V, 105 C, because the mirror devices of Ir and Ib sit at unequal
        drain voltages, so Ir grows about twice as fast with AVDD as Ib.
      - medium
-     - Not mended yet (start-up redesign).
-     - psrr bench (the project's own row ``psrr_dc_slow_hot``); listed in ``signoff/pending``
+     - Mended. Every device on pb is twice as wide and half as long, so its saturation voltage falls from
+       0.40 to about 0.2 V, and Ir's and Ib's devices are both saturated with equal lengths, which makes
+       their ratio hold as AVDD moves their drains. 56.1 dB at ss, 2.7 V, 105 C in the sign-off run.
+     - psrr bench (the project's own row ``psrr_dc_slow_hot``)
    * - RD-7
      - With the three blocks extracted, the drawn npn13G2 self-heat, and the trim bench's temperature sweeps
        meet a NaN temperature, so vref_trimmed, vref_trimmed_mismatch, tc, tc_mismatch and phase_margin_boost

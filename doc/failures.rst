@@ -92,7 +92,8 @@ AVDD step while enabled
    AVDD through M5's gate capacitance, and the Miller capacitor carries the step into vbg faster than the loop
    can answer. The ramp detector does not trip, because its node reaches only 0.75 V on a 0.9 V step. A
    capacitor of 2, 4 or 8 pF from AVDD to o1 lowered the vbg peak at typical only from 1.79 V to 1.72, 1.69
-   and 1.66 V in development runs of the startup bench on the schematic, extra capacitance of 3 or 6 pF on pb did not help either, and holding vbg's release after the
+   and 1.66 V in development runs of the startup bench on the schematic, extra capacitance of 3 or 6 pF on pb
+   did not help either, and holding vbg's release after the
    kick changed neither the peak nor the wake-up. All three were removed, and the case stays open. A ramp of
    2 us with EN high falls in the same gap, between o1's slew and the ramp detector's trip. At fast_hot, with
    the core and the start-up extracted, it lifts vbg to 1.97 V and the core takes 2.52 us to settle, against
@@ -106,7 +107,12 @@ AVDD step while enabled
    V. A still larger capacitor would hold the detector longer after every fast ramp, and the 1 us ramp
    already takes 1.48 us there, so the 2 pF stands and the case stays open.
 
-Start-up that falls back after the kick on a slow ramp (open)
+   The redesign of the start-up and the amplifier removed the ramp detector and mended both cases: o1
+   carries no capacitor to vbg, so it follows AVDD on M5's gate capacitance, and a limiter holds M5 to 1.5
+   times its working current. In the development sign-off run with the blocks extracted, the step lifts
+   VREF to at most 1.30 V and vbg to 1.48 V, and the 4 us ramp starts in 0.96 us at fast_hot.
+
+Start-up that falls back after the kick on a slow ramp
    In the CI run of 38c348e, mismatch sample 8 of the startup bench at tt, with the three blocks extracted,
    kept the core at about a tenth of its current on the 1 ms AVDD ramp and came up only at AVDD 2.755 V,
    17.7 us after AVDD passed 2.7 V, against 2 us. Cause: the sense sets done, and so ends the kick, when vbg
@@ -135,7 +141,118 @@ Start-up that falls back after the kick on a slow ramp (open)
 
    Every repair that ends the kick later makes the loop overshoot on the 4 us ramp at fast_hot, where o1
    already lags AVDD (see the AVDD step above), so the two cases have to be mended together. The 550 kOhm
-   stands, and the row is listed in the pending list.
+   stood until the start-up and the amplifier were redesigned (see Start-up redesign below).
+
+Start-up redesign
+-----------------
+
+Amplifier that lost its gain with the core nearly off
+   With the NMOS pair on a PMOS diode load, the pair's drains sat one PMOS gate voltage below AVDD, so with
+   n1 and n2 within about 0.5 V of AVDD the pair left saturation, o1 rested near the diode and M5's current
+   balanced M6 and the divider at a low vbg. Because M5, M6, Ir and the divider all scale with vbg, that
+   balance held at any vbg, and mismatch decided whether the loop stayed there. Fixed by folding the pair
+   into 33 kOhm resistors whose drop is set at 0.3 V by a replica of the cascodes, so the pair's drains sit
+   0.3 V below AVDD and its gain holds with n1 and n2 at AVDD.
+
+Compensation that slewed vbg at 0.3 V/us
+   The folded amplifier was first compensated into the NMOS cascode's source, with 1 uA in each folded
+   branch. Ahuja compensation limits vbg's slew to the branch current over Cc, and the kick took about 3 us
+   at tt (startup bench, development run). The branches now carry 5 uA. With Cc at 1 pF the start-up was
+   faster, but VREF at the bit decisions of a burst moved by 0.57 mV at tt against the specification's 0.5
+   mV (burst bench, schematic), because vbg, and with it g, followed the CDAC's steps through M1. With
+   Cc at 3.5 pF the burst bench reads 0.079 mV at tt and 0.055 mV at fast_hot, and the core's phase margin
+   rose from 50 to 83 deg (development runs).
+
+A capacitor on vbg
+   A 2 pF capacitor from vbg to AVSS, added to slow vbg's fall after an overshoot, cut the core's phase
+   margin to 25 to 31 deg (loop bench, three corners, schematic) and was removed.
+
+Sense node filter that slowed the loop
+   A 150 kOhm, 1 pF filter on n2 hid the 200 ns drop of n2 that the kick causes when it lifts g, but with a
+   matching load on n1 it put a pole-zero pair near 1 MHz into the reference loop, and the loop then settled
+   with a tail of about 1 us. The filter was replaced by a 54 fF capacitor on the monitor's decision node,
+   which holds each decision for about 100 ns.
+
+Monitor that read the core as up during a ramp
+   During an AVDD ramp with EN high the comparator has no headroom below about 2 V, and its decision node,
+   with its capacitor on AVSS, stayed low, which read as "core up", so the kick began only after the ramp
+   (2.1 us at slow_cold for the 1 us ramp, development run). The capacitor now returns to AVDD, so the node
+   starts high on every ramp. n2 also trails AVDD by tens of mV just after a ramp while the cascodes charge
+   the collectors, so half the seed current is added to the reference drop.
+
+Kick sinks that fought the amplifier
+   The kick pulls o1 down with a copy of the seed. At four times the seed the sink outdrove the amplifier
+   once the core conducted, vbg overshot to 1.6 V and collapsed below the point where the core conducts,
+   and the start-up took 2.4 us at slow_cold. A clamp that held o1 at a replica of M5 on a copy of the seed
+   was too weak at ss, 2.7 V, -40 C, where the seed is half its typical value, and vbg stalled at 0.74 V for
+   the whole 6 us run. A replica on a copy of the bias left the loop at vbg 0.31 V at tt, because every
+   current at vbg then scales with vbg and nothing drives it up. The sink now carries 2.5 times the seed
+   and M5 is limited to 1.5 times its working current (startup bench, development runs at tt, slow_cold and
+   fast_hot, schematic).
+
+A kick on g that stopped below pb
+   Kicking g through an NMOS follower whose gate was pb stopped g a threshold below pb, about 1 V at
+   ss, 2.7 V, -40 C, so the bias and vbg grew slowly and the case with EN after the ramp took 2.3 us. g is
+   now kicked through 300 kOhm from AVDD.
+
+Operating points on a downward sweep
+   With vbg forced and swept from 1.4 V down at slow_cold and 3.6 V, the forcing current between 0.24 and
+   0.62 V was up to 5 uA away from the upward sweep's, while every node voltage printed (g, o1, s5, nb, the
+   bias follower's source and the kick's node) agreed to the millivolt. No state of the circuit explains it,
+   and the operating points bench sweeps upwards only.
+
+Node sets on resistor chains
+   Node sets on the inner nodes of the new amplifier's chains of rppd units stopped KLU with "out of memory"
+   before the operating point. The folding resistors, the replica's resistor and the mirror's bias resistor
+   are now each one rppd instance, so those nodes do not exist.
+
+Operating points from a DC sweep
+   A DC sweep of the forced vbg begins from a fresh operating point, and at tt with the blocks extracted
+   that first point fell back to a transient and failed. The bench now ramps vbg from all nodes at zero in
+   a 20 ms transient, which follows the circuit from its dead state. A ramp back down stopped at tt with
+   "timestep too small" in Q1 near 0.8 V, so the ramp only rises.
+
+ALIVE that reported the kick
+   The 200 ns drop of n2 at the start of each kick made the comparator report the core up for up to 0.4 us,
+   and ALIVE followed. The sequencer then started the boost while g was still low, the follower Mb could not
+   charge VREF, and in a development sign-off run with the blocks extracted VREF stood at 0.12 to 0.18 V when
+   the boost ended, so the buffer had to slew the 100 pF and the wake-up took 2.9 to 3.7 us. The alive
+   gate's pull-up is now weak and alive carries 200 fF, so ALIVE rises 0.2 to 0.5 us after the core is up
+   and still falls at once. A first version made the weak device the one whose gate is on low, which put
+   25 fF on the decision node and slowed the start-up at slow_cold from 2.02 to 2.29 us (schematic), so the
+   weak device is the one on enb.
+
+Start-up at 2.7 V (open)
+   At ss, 2.7 V, -40 C, and at tt with 2.7 V in the mismatch samples, the case with EN raised after the
+   ramp takes 2.0 to 2.8 us against 2 us. The seed that runs the core monitor and pulls o1 down comes from a
+   long PMOS with AVDD on its gate, so it is about half its typical value at 2.7 V and -40 C, the loop rises
+   slowly until the core conducts, and a first rise often overshoots and falls back before the second one
+   holds. The attempts, each in development runs of the startup bench at slow_cold on the schematic unless
+   named otherwise:
+
+   * A sink of four times the seed on o1: 2.13 us, and it fought the amplifier at tt.
+   * A clamp at a replica of M5 on a copy of the seed: vbg stalled at 0.74 V; on a copy of the bias: vbg
+     stalled at 0.31 V at tt.
+   * M5's limiter at 1.5 instead of 3 times the bias: 2.10 us.
+   * o1 held at AVSS instead of AVDD while EN is low, so M5 starts at its limiter: 2.30 us for EN raised
+     again 1 us after falling.
+   * o1 coupled down at the en edge by 0.5 pF: 2.28 us.
+   * Cc at 2.4 instead of 3.5 pF: 2.04 us, with VREF at the bit decisions 0.195 mV at slow_cold.
+   * The decision node's capacitor removed: 2.00 us; the comparator's tail doubled or tripled: 2.12 and
+     2.04 us.
+   * g kicked through 300 kOhm instead of through a follower on pb: 2.02 us, which the design keeps.
+
+   The row stays in the pending list. A seed that does not fall with AVDD and temperature, for example from
+   a resistor across a gate voltage, is the next step.
+
+Temperature coefficients of the mismatch samples (open)
+   In the development sign-off run with the redesigned amplifier extracted, the worst of the 30 mismatch
+   samples at tt trims to 56.5 ppm/C against the project's 50 ppm/C (33.5 ppm/C before the redesign), and
+   the untrimmed sigma is 0.98 % (0.91 %). A sample far from the mid code needs several trim steps, and each
+   step tilts the temperature coefficient by about 10 ppm/C, so the spread of the coefficient follows the
+   amplifier's offset. On the schematic the worst of the same 30 samples is 42.6 ppm/C. One attempt, 60
+   kOhm in the sources of the NMOS mirror, gave 47.7 ppm/C on the schematic and was not kept. Wider folding
+   resistors and a longer mirror are the next steps.
 
 Buffer and boost
 ----------------
@@ -169,7 +286,7 @@ Boost mirror on the bias line
    reference loop does not see it. With this change and the stronger o1 clamp, a wake at slow_cold from the
    dead state takes 2.26 us on the schematic in the crossings run at 6541d7c, where the first cut took 4.32 us.
 
-DC supply rejection at slow and hot (open)
+DC supply rejection at slow and hot
    At ss, 2.7 V, 105 C with wcs passives the DC PSRR is 41.8 dB against the specification's 45 dB (psrr
    bench on the schematic). AVDD sits only 0.45 V above g there, so Ir's mirror device xmpr runs near the
    edge of saturation, its output conductance carries AVDD into g, and VREF follows g. One repair was
@@ -178,8 +295,9 @@ DC supply rejection at slow and hot (open)
    at typical, the TC after trim at fast_hot rose from 16.0 to 27.0 ppm/C, and with the three blocks
    extracted the wake-up at fast_hot grew from 3.12 to 3.59 us and the 4 us ramp lifted VREF to 1.63 V
    against the project's 1.6 V (development runs of all benches, schematic and extracted). It was not
-   kept, and the row is listed in the pending list. The rejection at 100 kHz, 15 to 20 dB, is printed and
-   not improved.
+   kept. The redesign mended it (see the design review, RD-6): every device on pb is now twice as wide and
+   half as long, and the row reads 56.1 dB with the blocks extracted. With the amplifier folded and
+   compensated into its cascode, the rejection at 100 kHz rose from 15 to 20 dB to 43 to 49 dB.
 
 Level shifters
 --------------

@@ -17,49 +17,77 @@ CUTS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 LABELS = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
 M1, M2, M3, M4, M5, TM1 = 1, 2, 3, 4, 5, 6
 
-# devices, the pair and its dummies split into units
+# input pair and its dummies, split into units
 PAIR = {"w": "20u", "l": "4u", "ng": 2}
 PAIR_DUMMY = {"w": "10u", "l": "4u", "ng": 1}
-MIRROR = {"w": "4u", "l": "16u", "ng": 1}
+
+# PMOS
 STAGE = {"w": "20u", "l": "16u", "ng": 4}
-SINK = {"w": "12u", "l": "2u", "ng": 6}
-TAIL = {"w": "4u", "l": "2u", "ng": 2}
-DIODE = {"w": "2u", "l": "2u", "ng": 1}
-COPY = {"w": "2u", "l": "4u", "ng": 1}
+LIMIT = {"w": "30u", "l": "2u", "ng": 5}
+CASCODE = {"w": "10u", "l": "2u", "ng": 2}
+REPLICA = {"w": "2u", "l": "2u", "ng": 1}
+COPY = {"w": "4u", "l": "2u", "ng": 1}
 COPY_SWITCH = {"w": "2u", "l": "1u", "ng": 1}
-NB_OFF = {"w": "0.5u", "l": "1u", "ng": 1}
-VBG_OFF = {"w": "2u", "l": "1u", "ng": 1}
+EIGHTH = {"w": "2.5u", "l": "16u", "ng": 1}
+CLAMP = {"w": "1u", "l": "1u", "ng": 1}
 O1_OFF = {"w": "0.5u", "l": "1u", "ng": 1}
+PC_OFF = {"w": "0.5u", "l": "1u", "ng": 1}
+
+# NMOS
+MIRROR = {"w": "10u", "l": "8u", "ng": 1}
+MIRROR_CASCODE = {"w": "10u", "l": "2u", "ng": 1}
+TAIL = {"w": "8u", "l": "2u", "ng": 4}
+DIODE = {"w": "2u", "l": "2u", "ng": 1}
+NB_OFF = {"w": "0.5u", "l": "1u", "ng": 1}
+REPLICA_SINK = {"w": "1u", "l": "2u", "ng": 1}
+CLAMP_SINK = {"w": "0.4u", "l": "2u", "ng": 1}
+SINK = {"w": "12u", "l": "2u", "ng": 6}
+VBG_OFF = {"w": "2u", "l": "1u", "ng": 1}
+
+# rppd and the Miller capacitor
+# A bent resistor's l is one leg. The legs are sized for the kit's model, which adds
+# 2 weff / 1.85 + ps for each bend, so that they simulate as 128, 115 and 577 um.
+# Magic's count is 0.4 to 0.7% longer, inside the 1% that LVS allows.
 DEGENERATION = {"w": "1u", "l": "72u", "b": 0}
-ZERO = {"w": "0.5u", "l": "26u", "b": 0}
+FOLD = {"w": "1u", "l": "63.365u", "b": 1}
+FOLD_DUMMY = {"w": "1u", "l": "63.365u", "b": 0}
+CASCODE_BIAS = {"w": "0.5u", "l": "57.135u", "b": 1}
+DROP = {"w": "0.5u", "l": "57.045u", "b": 9}
 MILLER = {"w": "48u", "l": "48u"}
 
 # degeneration bars from the top as (left, right) nets: 1a 2a 2b 1b 1c 2c 2d 1d between dummies
 BARS = [("AVSS", "AVSS"), ("s1a", "s1"), ("s2a", "s2"), ("s2a", "s2b"), ("s1a", "s1b"),
         ("s1c", "s1b"), ("s2c", "s2b"), ("s2c", "tail"), ("s1c", "tail"), ("AVSS", "AVSS")]
 BAR_PITCH = 2.0
-ZERO_BARS = 5
-ZERO_PITCH = 2.0
 
 # floor plan
 WIDTH = 145.2
 PAIR_Y = 27.6
 RING_RIGHT = 55.6
-STAGE_Y = 47.2
-MIRROR_Y = 54.3
-BIAS_Y = 2.8
-ZERO_X, ZERO_Y = 85.0, 36.0
-MILLER_X, MILLER_Y = 96.6, 14.0
+WELL_Y, WELL_TOP, WELL_RIGHT = 43.5, 71.0, 77.0
+STAGE_Y = 47.6
+ROW_Y = 54.4
+RESISTOR_HEAD = 72.0
+BIAS_X, BIAS_Y = 95.0, 2.8
+MILLER_X, MILLER_Y = 96.6, 10.5
+MIRROR_MIDDLE, MIRROR_GAP = 112.0, 1.4
+# The NMOS cascodes' gate bar lies level with rx's head, so d is one straight line.
+MIRROR_Y, CASCODE_Y = 63.6, 76.71
+TOP = 97.66
 
 # wiring
 WIRE = 0.4
 PAD = 0.4
-TRACK = {"s1": 78.0, "s2": 79.0, "o1": 80.0, "d2": 81.0, "nb": 82.0, "enb": 83.0}
+TRACK = {"AVDD": 78.0, "s1": 79.0, "s2": 80.0, "f1": 81.0, "f2": 82.0, "fr": 83.0, "d": 84.0, "dl": 85.0,
+         "o1": 86.0, "pc": 87.0, "qh": 88.0, "nb": 89.0, "enb": 90.0, "vbg": 91.0, "AVSS": 92.0}
+ROW_BUS = {"s5": 61.2, "o1": 61.2, "qh": 62.1, "fr": 63.0, "pc": 63.9, "f1": 64.8, "f2": 65.7,
+           "d": 66.6, "nb": 67.5, "enb": 68.4}
 
 
 class Drawing:
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell
+        self.track_ends = {}
 
     def box(self, layer, x1, y1, x2, y2):
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -82,6 +110,16 @@ class Drawing:
         for level in range(low, high):
             size = 0.42 if level == M5 else 0.19
             self.box(CUTS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def to_track(self, net, x, y, level=M2):
+        """A line on `level` from x to the net's track, stepping up to Metal3 there."""
+        self.hwire(level, x, TRACK[net], y)
+        self.via(TRACK[net], y, level, M3)
+        self.track_ends.setdefault(net, []).append(y)
+
+    def tracks(self):
+        for net, ends in self.track_ends.items():
+            self.vwire(M3, TRACK[net], min(ends), max(ends))
 
     def label(self, text, level, x, y):
         self.cell.shapes(self.layout.layer(*LABELS[level])).insert(db.DText(text, x, y))
@@ -113,8 +151,8 @@ class Drawing:
 class Mos:
     """An nmosHV or pmosHV placed by the lower left corner of its Activ.
 
-    The gates are joined by a contacted poly bar on one side and the strips leave on
-    the other. flip mirrors the device about a horizontal line, so that the bar is below.
+    The gates are joined by a contacted poly bar on one side, and the strips leave on
+    either side. flip mirrors the device about a horizontal line, so that the bar is below.
     """
 
     def __init__(self, drawing, name, params, x, y, flip=False):
@@ -131,6 +169,7 @@ class Mos:
         height = self.active.height()
         self.strips = [box for box in drawing.shapes(variant, METALS[M1], trans) if box.height() > height - 0.01]
         self.gates = [box for box in drawing.shapes(variant, POLY, trans) if box.height() > height + 0.01]
+        self.bar = None
 
     def edge(self, side):
         return self.active.top if side > 0 else self.active.bottom
@@ -150,15 +189,64 @@ class Mos:
         for k in range(count):
             self.drawing.box(CONT, start + k * 0.4 - 0.08, y - 0.08, start + k * 0.4 + 0.08, y + 0.08)
         self.drawing.metal(M1, left + 0.09, y - 0.15, right - 0.09, y + 0.15)
-        return left + 0.09, right - 0.09, y
+        self.bar = (left + 0.09, right - 0.09, y)
+        return self.bar
+
+    def middle(self):
+        return (self.bar[0] + self.bar[1]) / 2
 
     def lead(self, index, y, via=True):
-        """Run a strip out to height y on Metal1, ending in a Via1 pad unless via is False."""
+        """Run a strip on Metal1 to height y out of the nearer edge, ending in a Via1 pad unless via is False."""
         x = self.x(index)
-        self.drawing.metal(M1, x - 0.08, self.edge(self.out), x + 0.08, y)
+        start = self.active.top if y > self.active.top else self.active.bottom
+        self.drawing.metal(M1, x - 0.08, start, x + 0.08, y)
         if via:
             self.drawing.via(x, y, M1, M2)
         return x
+
+    def diode(self, index):
+        """Tie a strip to the gate bar on Metal1."""
+        left, right, y = self.bar
+        x = self.x(index)
+        self.drawing.metal(M1, min(x - 0.08, right), y - 0.15, max(x + 0.08, left), y + 0.15)
+        self.drawing.metal(M1, x - 0.08, y, x + 0.08, self.edge(-self.out))
+
+
+def join_bars(d, *devices):
+    """Join the gate bars of neighbours in one row on Metal1."""
+    y = devices[0].bar[2]
+    d.metal(M1, devices[0].bar[0], y - 0.15, devices[-1].bar[1], y + 0.15)
+
+
+def place_row(d, name, devices, x, y, gap, flip=False):
+    """Place devices left to right from x, `gap` apart."""
+    placed = []
+    for params in devices:
+        device = Mos(d, name, params, x, y, flip)
+        placed.append(device)
+        x = device.active.right + gap
+    return placed
+
+
+def substrate_ties(d):
+    """Ptap strips under everything, round the resistor bars and the pair, and over the top."""
+    d.tie("ptap1", 0.0, 0.0, WIDTH, 1.0, reach=0.0)
+    d.tie("ptap1", 0.0, 1.4, 1.0, 40.6)
+    d.tie("ptap1", 1.4, 22.0, 77.0, 23.0)
+    d.tie("ptap1", RING_RIGHT, 23.4, RING_RIGHT + 1.0, 40.6)
+    d.tie("ptap1", 0.0, 41.0, RING_RIGHT + 1.0, 42.0, reach=0.0)
+    d.label("AVSS", M1, 40.0, 0.5)
+
+    # Tie the resistor band to AVSS
+    d.tie("ptap1", 1.4, 72.5, 77.0, 73.5)
+    d.tie("ptap1", 1.4, 84.86, 77.0, 85.86)
+    d.tie("ptap1", 0.0, 73.9, 1.0, 84.46)
+    d.tie("ptap1", 0.0, 86.26, 1.0, TOP - 1.4)
+    d.tie("ptap1", 0.0, TOP - 1.0, WIDTH, TOP, reach=0.0)
+    for y in (73.0, 85.36):
+        d.to_track("AVSS", 77.0, y, level=M1)
+    d.to_track("AVSS", TRACK["AVSS"], TOP - 0.5, level=M1)
+    d.to_track("AVSS", TRACK["AVSS"], 0.5, level=M1)
 
 
 def degeneration(d):
@@ -192,15 +280,24 @@ def degeneration(d):
         top, bottom = heads[0][side], heads[-1][side]
         d.metal(M1, top.x - 0.15, top.y, top.x + 0.15, 22.5)
         d.metal(M1, bottom.x - 0.15, 0.5, bottom.x + 0.15, bottom.y)
-    return heads
+
+    # Run s1, s2 and the tail out
+    for net, row in (("s1", 1), ("s2", 2)):
+        head = heads[row][1]
+        d.via(head.x, head.y, M1, M2)
+        d.to_track(net, head.x, head.y)
+    head = heads[8][1]
+    d.via(head.x, head.y, M1, M2)
+    d.hwire(M2, head.x, 77.0, head.y)
+    d.vwire(M2, 77.0, head.y, BIAS_Y - 0.8)
 
 
 def pair(d):
     """Input pair in ABBA units of two fingers with a dummy finger at each end."""
     units = [("D", PAIR_DUMMY), ("A", PAIR), ("B", PAIR), ("B", PAIR), ("A", PAIR), ("D", PAIR_DUMMY)]
-    buses = {"o1": PAIR_Y - 1.0, "d2": PAIR_Y - 1.9, "s1": PAIR_Y - 2.8, "s2": PAIR_Y - 3.7}
+    buses = {"f1": PAIR_Y - 1.0, "f2": PAIR_Y - 1.9, "s1": PAIR_Y - 2.8, "s2": PAIR_Y - 3.7}
     gate_buses = {"A": PAIR_Y + 11.5, "B": PAIR_Y + 12.4}
-    nets = {"A": ("s1", "o1"), "B": ("s2", "d2")}
+    nets = {"A": ("s1", "f1"), "B": ("s2", "f2")}
     x = 2.0
     devices = []
     for kind, params in units:
@@ -233,200 +330,261 @@ def pair(d):
     # Run the buses out through the ring to the tracks
     first = devices[1][1].x(0)
     for net, y in buses.items():
-        d.hwire(M2, first, TRACK[net], y)
-        d.via(TRACK[net], y, M2, M3)
+        d.to_track(net, first, y)
     last = devices[-2][1].x(-1)
     for kind, y in gate_buses.items():
         d.hwire(M2, devices[1][1].x(1), last, y)
     d.label("n1", M2, devices[1][1].x(1), gate_buses["A"])
     d.label("n2", M2, devices[1][1].x(1), gate_buses["B"])
-    return buses
 
 
-def substrate_ties(d):
-    """Ptap strips under everything, round the resistor bars and round the pair."""
-    d.tie("ptap1", 0.0, 0.0, WIDTH, 1.0, reach=0.0)
-    d.tie("ptap1", 0.0, 1.4, 1.0, 40.6)
-    d.tie("ptap1", 1.4, 22.0, 77.0, 23.0)
-    d.tie("ptap1", RING_RIGHT, 23.4, RING_RIGHT + 1.0, 40.6)
-    d.tie("ptap1", 0.0, 41.0, RING_RIGHT + 1.0, 42.0, reach=0.0)
-    d.label("AVSS", M1, 40.0, 0.5)
+def well_rows(d):
+    """M5 in the lower row of the n-well, the pb copy, limiter, clamp and cascodes flipped above it."""
+    d.box(NWELL, 0.0, WELL_Y, WELL_RIGHT, WELL_TOP)
+    d.tie("ntap1", 1.0, 44.2, 76.0, 45.2)
+    d.tie("ntap1", 1.0, 69.3, 76.0, 70.3)
+    for y in (44.7, 69.8):
+        d.to_track("AVDD", 76.0, y, level=M1)
+    supply = 69.8
+    d.label("AVDD", M1, 40.0, supply)
 
-
-def output_stage(d):
-    """M5 and the PMOS mirror in one n-well between two ntap strips, with the bias copy at the end."""
-    d.box(NWELL, 0.0, 43.5, 78.0, 62.5)
-    d.tie("ntap1", 1.0, 44.2, 77.0, 45.2)
-    d.tie("ntap1", 1.0, 60.8, 77.0, 61.8)
-    supply_low, supply_high = 44.7, 61.3
-    d.label("AVDD", M1, 40.0, supply_high)
-
-    # M5 below, strips down, gates joined under the o1 line
+    # Place M5 over the s5 and vbg lines
+    s5, vbg = 45.8, 46.7
     stage = Mos(d, "pmosHV", STAGE, 2.0, STAGE_Y)
-    vbg = STAGE_Y - 0.9
     for index in (0, 2, 4):
-        stage.lead(index, supply_low, via=False)
+        stage.lead(index, s5)
     for index in (1, 3):
         stage.lead(index, vbg)
+    d.hwire(M2, 1.2, stage.x(4), s5)
+    d.to_track("vbg", stage.x(1), vbg)
+    d.label("vbg", M2, 30.0, vbg)
     left, right, gate = stage.strap()
-    d.hwire(M2, 0.5, right, gate)
+    d.hwire(M2, left, right, gate)
     for x in range(int(left) + 1, int(right), 4):
         d.via(x, gate, M1, M2)
-    d.hwire(M2, stage.x(1), 68.4, vbg)
-    d.via(68.4, vbg, M2, M4)
-    d.hwire(M4, 68.4, MILLER_X + 0.4, vbg)
-    d.via(MILLER_X + 0.4, vbg, M4, M5)
-    d.label("vbg", M2, 30.0, vbg)
+    d.to_track("o1", right, gate)
+    d.label("o1", M2, 30.0, gate)
 
-    # Mirror above, flipped, dummies at both ends
-    mirror = []
-    x = 2.0
-    for kind in ("D", "3", "4", "D"):
-        device = Mos(d, "pmosHV", MIRROR, x, MIRROR_Y, flip=True)
-        mirror.append(device)
-        x = device.active.right + 1.0
-    top_o1, top_d2 = MIRROR_Y + 4.8, MIRROR_Y + 5.7
-    straps = [device.strap() for device in mirror]
-    mirror_gate = straps[0][2]
-    for device in mirror:
-        device.lead(0, supply_high, via=False)
-    for device in (mirror[0], mirror[-1]):
-        device.lead(1, supply_high, via=False)
-    mirror[1].lead(1, top_o1)
-    mirror[2].lead(1, top_d2)
+    # Flip the upper row under its buses
+    row = place_row(d, "pmosHV", [COPY_SWITCH, COPY, LIMIT, EIGHTH, CLAMP, CLAMP, O1_OFF, PC_OFF, REPLICA,
+                                  CASCODE, CASCODE], 2.0, ROW_Y, 1.5, flip=True)
+    switch, copy, limit, eighth, clamp_copy, clamp, off, pc_off, replica, cascode1, cascode2 = row
+    for device in row:
+        device.strap()
+    bus = ROW_BUS
 
-    # Tie the dummies' gates round the outside to the supply
-    d.metal(M1, 1.1, supply_low, 1.4, supply_high)
-    d.metal(M1, 1.1, mirror_gate - 0.15, straps[0][0] + 0.1, mirror_gate + 0.15)
-    d.metal(M1, straps[-1][1] - 0.1, mirror_gate - 0.15, 72.5, mirror_gate + 0.15)
-    d.metal(M1, 72.2, mirror_gate - 0.15, 72.5, supply_high)
+    # Copy pb into nb through the enable switch
+    switch.lead(0, bus["nb"])
+    d.to_track("nb", switch.x(0), bus["nb"])
+    switch.lead(1, 59.0, via=False)
+    copy.lead(0, 59.0, via=False)
+    d.metal(M1, switch.x(1) - 0.08, 58.85, copy.x(0) + 0.08, 59.15)
+    copy.lead(1, supply, via=False)
+    d.via(switch.middle(), switch.bar[2], M1, M3)
+    d.vwire(M3, switch.middle(), switch.bar[2], bus["enb"])
+    d.via(switch.middle(), bus["enb"], M2, M3)
+    d.to_track("enb", switch.middle(), bus["enb"])
 
-    # Join the mirror gates to d2 and o1 to the stage gate, both by a jog at the left
-    d2_left = mirror[1].gates[0].left
-    d2_right = mirror[2].gates[-1].right
-    d.hwire(M2, 1.5, d2_right, mirror_gate)
-    for x in list(range(int(d2_left) + 1, int(mirror[1].active.right), 4)) + \
-            list(range(int(mirror[2].active.left) + 1, int(d2_right), 4)):
-        d.via(x, mirror_gate, M1, M2)
-    d.hwire(M2, 0.5, TRACK["o1"], top_o1)
-    d.hwire(M2, 1.5, TRACK["d2"], top_d2)
-    for x, low, high in ((0.5, gate, top_o1), (1.5, mirror_gate, top_d2)):
-        d.via(x, low, M2, M3)
-        d.via(x, high, M2, M3)
-        d.vwire(M3, x, low, high)
-    d.via(TRACK["o1"], top_o1, M2, M3)
-    d.via(TRACK["d2"], top_d2, M2, M3)
-    d.label("o1", M2, 40.0, top_o1)
+    # Join the limiter to M5 on s5
+    join_bars(d, copy, limit)
+    d.label("pb", M1, limit.middle(), limit.bar[2])
+    for index in (0, 2, 4):
+        limit.lead(index, supply, via=False)
+    for index in (1, 3, 5):
+        limit.lead(index, bus["s5"])
+    eighth.lead(0, bus["s5"])
+    d.hwire(M2, 1.2, eighth.x(0), bus["s5"])
+    d.via(1.2, s5, M2, M3)
+    d.via(1.2, bus["s5"], M2, M3)
+    d.vwire(M3, 1.2, s5, bus["s5"])
 
-    # Switch o1 to the supply while en is low
-    off = Mos(d, "pmosHV", O1_OFF, 74.0, MIRROR_Y, flip=True)
-    off.lead(0, supply_high, via=False)
-    off.lead(1, top_o1)
-    left, right, y = off.strap()
-    d.via((left + right) / 2, y, M1, M2)
-    d.label("en", M2, (left + right) / 2, y)
+    # Stack the qm and qh diodes
+    eighth.diode(1)
+    eighth.lead(1, 57.5, via=False)
+    clamp_copy.lead(0, 57.5, via=False)
+    d.metal(M1, eighth.x(1) - 0.08, 57.35, clamp_copy.x(0) + 0.08, 57.65)
+    clamp_copy.diode(1)
+    clamp_copy.lead(1, bus["qh"])
+    d.to_track("qh", clamp_copy.x(1), bus["qh"])
+    join_bars(d, clamp_copy, clamp)
 
-    # Copy pb into the NMOS diode through the enable switch
-    copy = Mos(d, "pmosHV", COPY, 69.0, STAGE_Y)
-    switch = Mos(d, "pmosHV", COPY_SWITCH, 74.68, STAGE_Y)
-    copy.lead(0, supply_low, via=False)
-    copy.lead(1, STAGE_Y - 0.45, via=False)
-    switch.lead(0, STAGE_Y - 0.45, via=False)
-    d.metal(M1, copy.x(1) - 0.08, STAGE_Y - 0.6, switch.x(0) + 0.08, STAGE_Y - 0.3)
-    switch.lead(1, vbg)
-    d.hwire(M2, switch.x(1), TRACK["nb"], vbg)
-    d.via(TRACK["nb"], vbg, M2, M3)
-    left, right, y = copy.strap()
-    d.via((left + right) / 2, y, M1, M2)
-    d.label("pb", M2, (left + right) / 2, y)
-    left, right, y = switch.strap()
-    d.via((left + right) / 2, y, M1, M2)
-    d.hwire(M2, (left + right) / 2, TRACK["enb"], y)
-    d.via(TRACK["enb"], y, M2, M3)
-    d.label("enb", M2, (left + right) / 2, y)
+    # Return the clamp's drain to AVSS over the ntap
+    avss = clamp.x(0)
+    clamp.lead(0, 56.0, via=False)
+    d.via(avss, 56.0, M1, M3)
+    d.vwire(M3, avss, 56.0, 73.0)
+    d.via(avss, 73.0, M1, M3)
 
-    # Cover the devices with one thick-oxide region
-    d.box(THICK_OXIDE, 1.38, STAGE_Y - 0.62, switch.active.right + 0.62, MIRROR_Y + 4.62)
-    return {"o1": (gate, top_o1), "d2": top_d2, "nb": vbg, "enb": y}
+    # Collect o1 on its bus
+    clamp.lead(1, bus["o1"])
+    off.lead(0, bus["o1"])
+    off.lead(1, supply, via=False)
+    cascode1.lead(1, bus["o1"])
+    d.to_track("o1", clamp.x(1), bus["o1"])
+    d.label("en", M1, off.middle(), off.bar[2])
+
+    # Bias the cascodes from the replica
+    replica.diode(1)
+    replica.lead(0, bus["fr"])
+    replica.lead(1, bus["pc"])
+    d.to_track("fr", replica.x(0), bus["fr"])
+    d.to_track("pc", replica.x(1), bus["pc"])
+    join_bars(d, replica, cascode1, cascode2)
+
+    # Pull pc up on en beside the o1 switch
+    join_bars(d, off, pc_off)
+    pc_off.lead(0, bus["pc"])
+    pc_off.lead(1, supply, via=False)
+    d.hwire(M2, pc_off.x(0), replica.x(1), bus["pc"])
+
+    # Run the cascodes to f1, f2 and d
+    for cascode, net in ((cascode1, "f1"), (cascode2, "f2")):
+        for index in (0, 2):
+            cascode.lead(index, bus[net])
+        d.to_track(net, cascode.x(0), bus[net])
+    cascode2.lead(1, bus["d"])
+    d.to_track("d", cascode2.x(1), bus["d"])
+
+    # Cover both rows with one thick-oxide region
+    right = max(stage.active.right, cascode2.active.right)
+    d.box(THICK_OXIDE, 1.38, STAGE_Y - 0.62, right + 0.62, limit.active.top + 0.62)
+
+
+def resistor_band(d):
+    """Folding resistors between dummies, then the cascode bias and folding-drop resistors, heads on the right."""
+    heads = {}
+    for name, params, y in (("dummy1", FOLD_DUMMY, 74.5), ("rf1", FOLD, 76.5), ("rf2", FOLD, 79.68),
+                            ("dummy2", FOLD_DUMMY, 82.86), ("rx", CASCODE_BIAS, 86.86), ("rp", DROP, 89.04)):
+        trans = db.DCplxTrans(1, 90, False, RESISTOR_HEAD, y)
+        child = d.pcell("rppd", params, trans)
+        heads[name] = [box.center() for box in d.shapes(child, METALS[M1], trans)]
+
+    # Tie the dummies to the strips beside them
+    for name, strip in (("dummy1", 73.0), ("dummy2", 85.36)):
+        for head in heads[name]:
+            d.metal(M1, head.x - 0.15, min(head.y, strip), head.x + 0.15, max(head.y, strip))
+
+    # Run the heads to the tracks
+    stub = RESISTOR_HEAD + 1.4
+    ends = {"rf1": ("AVDD", "f1"), "rf2": ("AVDD", "f2"), "rx": ("d", "dl"), "rp": ("fr", "AVDD")}
+    for name, nets in ends.items():
+        for head, net in zip(sorted(heads[name], key=lambda point: point.y), nets):
+            d.metal(M1, head.x - 0.15, head.y - 0.15, stub, head.y + 0.15)
+            d.via(stub, head.y, M1, M2)
+            d.to_track(net, stub, head.y)
 
 
 def bias(d):
-    """NMOS diode, tail, sink and power-down switches in one row above the bottom strip."""
-    devices = {}
-    x = 86.0
-    for name, params in (("tail", TAIL), ("diode", DIODE), ("nb_off", NB_OFF), ("sink", SINK), ("vbg_off", VBG_OFF)):
-        devices[name] = Mos(d, "nmosHV", params, x, BIAS_Y)
-        x = devices[name].active.right + 1.0
+    """NMOS diode, tail, sinks and power-down switches in one row above the bottom strip."""
+    row = place_row(d, "nmosHV", [TAIL, DIODE, NB_OFF, REPLICA_SINK, CLAMP_SINK, SINK, VBG_OFF],
+                    BIAS_X, BIAS_Y, 1.0)
+    tail, diode, nb_off, replica_sink, clamp_sink, sink, vbg_off = row
     drains = BIAS_Y - 0.8
-    for device in devices.values():
+    for device in row:
         for index in range(0, len(device.strips), 2):
             device.lead(index, 0.5, via=False)
         for index in range(1, len(device.strips), 2):
             device.lead(index, drains)
-    straps = {name: device.strap() for name, device in devices.items()}
+        device.strap()
 
-    # Drains: tail from the resistor bars, nb, vbg
-    tail = devices["tail"]
-    d.hwire(M2, 77.0, tail.x(1), drains)
-    d.hwire(M2, devices["diode"].x(1), devices["nb_off"].x(1), drains)
-    d.hwire(M2, devices["sink"].x(1), devices["vbg_off"].x(1), drains)
+    # Join the tail, nb and vbg drains
+    d.hwire(M2, 77.0, tail.x(-2), drains)
+    d.hwire(M2, diode.x(1), nb_off.x(1), drains)
+    d.hwire(M2, sink.x(1), vbg_off.x(1), drains)
 
     # Gates: nb on one line, enb on another above it
-    nb_gate = straps["tail"][2]
-    d.hwire(M2, TRACK["nb"], straps["sink"][1], nb_gate)
-    d.via(TRACK["nb"], nb_gate, M2, M3)
-    for name in ("tail", "diode", "sink"):
-        left, right, y = straps[name]
+    nb_gate = tail.bar[2]
+    d.to_track("nb", sink.bar[1], nb_gate)
+    for device in (tail, diode, sink):
+        left, right, y = device.bar
         for point in [left + 0.3] + list(range(int(left) + 2, int(right) - 1, 3)):
             d.via(point, y, M1, M2)
     enb = nb_gate + 1.1
-    d.hwire(M2, TRACK["enb"], (straps["vbg_off"][0] + straps["vbg_off"][1]) / 2, enb)
-    d.via(TRACK["enb"], enb, M2, M3)
-    for name in ("nb_off", "vbg_off"):
-        left, right, y = straps[name]
-        middle = (left + right) / 2
-        d.metal(M1, middle - 0.15, y, middle + 0.15, enb)
-        d.via(middle, enb, M1, M2)
+    for device, y in ((replica_sink, nb_gate), (clamp_sink, nb_gate), (nb_off, enb), (vbg_off, enb)):
+        middle = device.middle()
+        d.metal(M1, middle - 0.15, device.bar[2], middle + 0.15, y)
+        d.via(middle, y, M1, M2)
+    d.to_track("enb", vbg_off.middle(), enb)
+    d.label("enb", M2, vbg_off.middle(), enb)
 
     # Close the diode with a jog between its drain and gate lines
-    jog = (devices["diode"].x(1) + devices["nb_off"].active.left) / 2 + 0.2
+    jog = (diode.x(1) + nb_off.active.left) / 2 + 0.2
     d.via(jog, drains, M2, M3)
     d.via(jog, nb_gate, M2, M3)
     d.vwire(M3, jog, drains, nb_gate)
 
-    # Lift vbg to the Miller capacitor's bottom plate
-    riser = devices["sink"].x(3)
+    # Lift pc and qh over the gate lines to their tracks
+    for device, net, y in ((replica_sink, "pc", enb + 1.1), (clamp_sink, "qh", enb + 2.0)):
+        riser = device.x(1)
+        d.via(riser, drains, M2, M3)
+        d.vwire(M3, riser, drains, y)
+        d.via(riser, y, M2, M3)
+        d.to_track(net, riser, y)
+
+    # Lift vbg to its track and the Miller capacitor's bottom plate
+    riser = sink.x(3)
     d.via(riser, drains, M2, M3)
     d.vwire(M3, riser, drains, MILLER_Y + 0.2)
     d.via(riser, MILLER_Y + 0.2, M3, M5)
+    d.via(riser, enb + 2.9, M2, M3)
+    d.to_track("vbg", riser, enb + 2.9)
 
-    d.box(THICK_OXIDE, 86.0 - 0.62, BIAS_Y - 0.62, x - 1.0 + 0.62, BIAS_Y + 2.62)
-    return nb_gate, enb
+    d.box(THICK_OXIDE, BIAS_X - 0.62, BIAS_Y - 0.62, vbg_off.active.right + 0.62, BIAS_Y + 2.62)
 
 
-def compensation(d):
-    """Miller capacitor and its zero resistor as five bars in series."""
+def mirror(d):
+    """NMOS mirror pair with its cascode pair straight above, between two ptap strips."""
+    d.tie("ptap1", 96.0, 61.6, WIDTH - 0.6, 62.6)
+    d.to_track("AVSS", 96.0, 62.1, level=M1)
+
+    # Place both pairs about one centre line
+    half = MIRROR_GAP / 2
+    mirror3 = Mos(d, "nmosHV", MIRROR, MIRROR_MIDDLE - half - 8.68, MIRROR_Y)
+    mirror4 = Mos(d, "nmosHV", MIRROR, MIRROR_MIDDLE + half, MIRROR_Y)
+    cascode1 = Mos(d, "nmosHV", MIRROR_CASCODE, MIRROR_MIDDLE - half - 2.68, CASCODE_Y)
+    cascode2 = Mos(d, "nmosHV", MIRROR_CASCODE, MIRROR_MIDDLE + half, CASCODE_Y)
+    for device in (mirror3, mirror4, cascode1, cascode2):
+        device.strap()
+    mirror3.lead(0, 62.1, via=False)
+    mirror4.lead(1, 62.1, via=False)
+
+    # Run b1 and b2 up to the cascodes
+    for device, index in ((mirror3, 1), (mirror4, 0)):
+        x = device.x(index)
+        d.metal(M1, x - 0.08, device.active.top, x + 0.08, CASCODE_Y)
+
+    # Join the mirror's gates on Metal2, because b1 and b2 rise between them on Metal1
+    bar = mirror3.bar[2]
+    for device in (mirror3, mirror4):
+        d.via(device.middle(), bar, M1, M2)
+    d.to_track("dl", mirror4.middle(), bar)
+    cascode2.lead(1, bar, via=False)
+
+    # Feed o1 and d to the cascodes
+    o1 = bar + 1.3
+    cascode1.lead(0, o1)
+    d.to_track("o1", cascode1.x(0), o1)
+    join_bars(d, cascode1, cascode2)
+    for device in (cascode1, cascode2):
+        d.via(device.middle(), device.bar[2], M1, M2)
+    d.to_track("d", cascode2.middle(), cascode1.bar[2])
+
+    d.box(THICK_OXIDE, mirror3.active.left - 0.62, MIRROR_Y - 0.62, mirror4.active.right + 0.62,
+          cascode1.active.top + 0.62)
+    return mirror3.x(1)
+
+
+def compensation(d, b1):
+    """Miller capacitor from b1 on its top plate to vbg on its bottom plate."""
     d.pcell("cmim", MILLER, db.DCplxTrans(1, 0, False, MILLER_X, MILLER_Y))
-    bottoms, tops = [], []
-    for k in range(ZERO_BARS):
-        trans = db.DCplxTrans(1, 0, False, ZERO_X + k * ZERO_PITCH, ZERO_Y)
-        child = d.pcell("rppd", ZERO, trans)
-        ends = d.shapes(child, METALS[M1], trans)
-        ends.sort(key=lambda box: box.bottom)
-        bottoms.append(ends[0].center())
-        tops.append(ends[-1].center())
-    for k in range(ZERO_BARS - 1):
-        a, b = (tops[k], tops[k + 1]) if k % 2 == 0 else (bottoms[k], bottoms[k + 1])
-        d.metal(M1, a.x, a.y - 0.15, b.x, a.y + 0.15)
 
-    # o1 at the first bar's foot, oz to the top plate on TopMetal1
-    foot = bottoms[0]
-    d.via(foot.x, foot.y, M1, M2)
-    d.hwire(M2, TRACK["o1"], foot.x, foot.y)
-    d.via(TRACK["o1"], foot.y, M2, M3)
-    head = tops[-1]
-    d.via(head.x, head.y, M1, TM1)
-    d.metal(TM1, head.x, head.y - 0.82, MILLER_X + 3.0, head.y + 0.82)
+    # Take b1 down from the mirror onto the top plate
+    landing = MILLER_Y + 49.8
+    d.metal(M1, b1 - 0.08, MIRROR_Y - 0.5, b1 + 0.08, MIRROR_Y)
+    d.via(b1, MIRROR_Y - 0.5, M1, M3)
+    d.vwire(M3, b1, MIRROR_Y - 0.5, landing)
+    d.via(b1, landing, M3, TM1)
+    d.metal(TM1, b1 - 0.82, MILLER_Y + 46.0, b1 + 0.82, landing)
 
 
 def main(path):
@@ -438,35 +596,20 @@ def main(path):
     print("leywake_amp: substrate ties")
     substrate_ties(d)
     print("leywake_amp: degeneration resistors")
-    heads = degeneration(d)
+    degeneration(d)
     print("leywake_amp: input pair")
-    buses = pair(d)
-    print("leywake_amp: output stage and mirror")
-    upper = output_stage(d)
+    pair(d)
+    print("leywake_amp: n-well rows")
+    well_rows(d)
+    print("leywake_amp: resistor band")
+    resistor_band(d)
     print("leywake_amp: bias row")
-    nb_gate, enb = bias(d)
+    bias(d)
+    print("leywake_amp: cascode mirror")
+    b1 = mirror(d)
     print("leywake_amp: compensation")
-    compensation(d)
-
-    # Degeneration heads to the pair's source lines
-    for net, row in (("s1", 1), ("s2", 2)):
-        head = heads[row][1]
-        d.via(head.x, head.y, M1, M2)
-        d.hwire(M2, head.x, TRACK[net], head.y)
-        d.via(TRACK[net], head.y, M2, M3)
-        d.vwire(M3, TRACK[net], head.y, buses[net])
-
-    # Tail from the last bars to the tail device
-    head = heads[8][1]
-    d.via(head.x, head.y, M1, M2)
-    d.hwire(M2, head.x, 77.0, head.y)
-    d.vwire(M2, 77.0, head.y, BIAS_Y - 0.8)
-
-    # Vertical tracks between the blocks
-    d.vwire(M3, TRACK["o1"], buses["o1"], upper["o1"][1])
-    d.vwire(M3, TRACK["d2"], buses["d2"], upper["d2"])
-    d.vwire(M3, TRACK["nb"], nb_gate, upper["nb"])
-    d.vwire(M3, TRACK["enb"], enb, upper["enb"])
+    compensation(d, b1)
+    d.tracks()
 
     for cell in layout.top_cells():
         if cell.cell_index() != top.cell_index():

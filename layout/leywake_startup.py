@@ -18,80 +18,68 @@ LABELS = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
 M1, M2, M3, M4, M5, TM1 = 1, 2, 3, 4, 5, 6
 
 # transistors left to right as (name, w, l, fingers, drain, gate, source)
+# The pair sits under its loads, xmdb in two halves round xmda, and the mirrors as ca la lb cb.
+# xmap2 goes last, because its 20 um gate would push the kick switches onto the follower's columns.
 NMOS = [
-    ("xmln", 0.5, 1, 1, "alive", "doneb", "AVSS"),
-    ("xman", 0.5, 1, 1, "done", "doneb", "AVSS"),
-    ("xmbn", 0.5, 1, 1, "doneb", "done", "AVSS"),
-    ("xmc1", 1, 1, 1, "done", "enb", "AVSS"),
-    ("xmc2", 1, 1, 1, "done", "ub", "AVSS"),
-    ("xmubn", 0.5, 1, 1, "ub", "u", "AVSS"),
-    ("xmuc", 0.5, 1, 1, "u", "enb", "AVSS"),
-    ("xms2", 2, 1, 1, "sx", "u", "AVSS"),
-    ("xms1", 2, 1, 1, "doneb", "sn", "sx"),
-    ("xmkn1", 1, 1, 1, "kickb", "doneb", "kx"),
-    ("xmkn2", 1, 1, 1, "kx", "en", "ky"),
-    ("xmkn3", 1, 1, 1, "ky", "steady", "AVSS"),
-    ("xmrn", 2, 1, 1, "steady", "ramp", "AVSS"),
-    ("xmrv", 4, 1, 1, "vbg", "ramp", "AVSS"),
-    ("xmq1", 4, 0.5, 1, "vbg", "kick", "q1"),
-    ("xmq2", 16, 1, 2, "q1", "q1", "q2"),
-    ("xmkq1", 0.5, 1, 1, "q1", "kickb", "AVSS"),
-    ("xmq3", 16, 1, 2, "q2", "q2", "AVSS"),
-    ("xmkq2", 0.5, 1, 1, "q2", "kickb", "AVSS"),
-    ("xmkin", 0.5, 1, 1, "kick", "kickb", "AVSS"),
-    ("xmv3", 1, 1, 1, "v2", "kick", "AVSS"),
-    ("xmv2", 2, 1, 1, "v1", "v1", "v2"),
-    ("xmv1", 2, 1, 1, "stopb", "vbg", "v1"),
-    ("xmin", 0.5, 1, 1, "stopb", "stop", "AVSS"),
-    ("xmhk", 0.5, 8, 1, "stop", "stopb", "AVSS"),
-    ("xmhr", 1, 1, 1, "stop", "kickb", "AVSS"),
-    ("xmkhs", 0.5, 1, 1, "hs", "kickb", "AVSS"),
-    ("xmct", 2, 1, 1, "rck_3", "stopb", "AVSS"),
-    ("xmcs", 2, 1, 1, "rck_2", "kick", "rck_3"),
-    ("xmcq", 4, 0.5, 1, "oc1", "stopb", "oc"),
-    ("xmcp", 4, 0.5, 1, "o1", "kick", "oc1"),
+    ("xmdb", 2, 1, 1, "mb", "n2", "dt"),
+    ("xmda", 2, 1, 1, "ma", "nref", "dt"),
+    ("xmdb", 2, 1, 1, "mb", "n2", "dt"),
+    ("xmdt", 1, 4, 1, "dt", "sd", "AVSS"),
+    ("xmya", 1, 1, 1, "ya", "ya", "AVSS"),
+    ("xmyb", 1, 1, 1, "low", "ya", "AVSS"),
+    ("xmin", 0.5, 1, 1, "lowb", "low", "AVSS"),
+    ("xman1", 0.5, 1, 1, "alive", "low", "AVSS"),
+    ("xmcw", 1, 1, 1, "o1", "low", "ks"),
+    ("xman2", 0.5, 1, 1, "alive", "enb", "AVSS"),
+    ("xmcs", 2.5, 4, 1, "ks", "sd", "AVSS"),
+    ("xmsn", 1, 4, 1, "sd", "sd", "AVSS"),
+    ("xmrs", 0.5, 4, 1, "nref", "sd", "AVSS"),
+    ("xmrf", 1.5, 1, 1, "nref", "g", "rs"),
 ]
 PMOS = [
-    ("xmlp", 0.5, 1, 1, "alive", "doneb", "AVDD"),
-    ("xmap", 0.5, 4, 1, "done", "doneb", "AVDD"),
-    ("xmbp", 0.5, 4, 1, "doneb", "done", "AVDD"),
-    ("xmubp", 0.5, 1, 1, "ub", "u", "AVDD"),
-    ("xmu", 1, 4, 1, "u", "pb", "AVDD"),
-    ("xmsn", 2, 4, 1, "sp", "pb", "AVDD"),
-    ("xmsw", 2, 1, 1, "sn", "done", "sp"),
-    ("xmkp2", 0.5, 1, 1, "kickb", "doneb", "AVDD"),
-    ("xmkp1", 0.5, 1, 1, "kickb", "en", "AVDD"),
-    ("xmkp3", 0.5, 1, 1, "kickb", "steady", "AVDD"),
-    ("xmrp", 0.5, 4, 1, "steady", "ramp", "AVDD"),
-    ("xmrh", 1, 0.5, 1, "o1", "steady", "AVDD"),
-    ("xmkip", 0.5, 1, 1, "kick", "kickb", "AVDD"),
+    ("xmca", 1, 1, 1, "ya", "ma", "AVDD"),
+    ("xmla", 1, 1, 1, "ma", "ma", "AVDD"),
+    ("xmlb", 1, 1, 1, "mb", "mb", "AVDD"),
+    ("xmcb", 1, 1, 1, "low", "mb", "AVDD"),
+    ("xmlr", 0.5, 1, 1, "low", "en", "AVDD"),
+    ("xmh", 2, 0.5, 1, "rr_1", "low", "AVDD"),
+    ("xmip", 0.5, 1, 1, "lowb", "low", "AVDD"),
+    ("xmap1", 1, 1, 1, "al1", "low", "AVDD"),
     ("xmk1", 1, 1, 1, "k1", "enb", "AVDD"),
-    ("xmk2", 1, 1, 1, "k2", "kickb", "k1"),
-    ("xmkv2", 0.5, 1, 1, "v2", "kick", "AVDD"),
-    ("xmkv1", 0.5, 1, 1, "v1", "kick", "AVDD"),
-    ("xmip", 0.5, 4, 1, "stopb", "stop", "AVDD"),
-    ("xmhp", 0.5, 4, 1, "stop", "stopb", "hs"),
-    ("xmh", 1, 1, 1, "stop", "n1", "hs"),
-    ("xmhs", 1, 0.5, 1, "hs", "kickb", "AVDD"),
-    ("xmhd", 1, 1, 1, "AVDD", "n2", "AVDD"),
-    ("xmkoc", 0.5, 1, 1, "oc", "kick", "AVDD"),
-    ("xmcd", 5, 4, 1, "oc", "oc", "AVDD"),
-    ("xmkoc1", 0.5, 1, 1, "oc1", "kick", "AVDD"),
+    ("xmk2", 1, 1, 1, "k2", "lowb", "k1"),
+    ("xmsd", 0.5, 40, 1, "sd", "enb", "AVDD"),
+    ("xmap2", 0.5, 20, 1, "alive", "enb", "al1"),
 ]
 
-# resistor chains left to right as (first net, last net, bars, bar length), each end above its
-# transistors; a schematic chain is drawn as bars in series, which LVS merges back
-CHAINS = [("AVSS", "sn", 20, 54.0), ("AVSS", "ramp", 12, 48.0), ("k2", "g", 20, 48.0), ("o1", "rck_2", 4, 16.0)]
+
+def chain(nodes):
+    """Bars of a series chain as (left, right) nets, the first node on the left."""
+    return [(a, b) if k % 2 == 0 else (b, a) for k, (a, b) in enumerate(zip(nodes, nodes[1:]))]
+
+
+# resistor bars from the bottom up as (left, right) nets
+REFERENCE = ([("AVSS", "AVSS")]
+             + chain(["rs"] + [f"rs_{k}" for k in range(1, 13)] + ["AVSS"])
+             + chain(["nref", "rr_4", "rr_3", "rr_2", "rr_1", "AVDD"])
+             + [("AVSS", "AVSS")])
+KICK = chain(["k2", "rk_1", "rk_2", "rk_3", "g"])
+REFERENCE_LENGTH = 96.0
+KICK_LENGTH = 288.0
 BAR_W = 0.5
 BAR_PITCH = 1.4
-RAMP_CAP = {"w": "37u", "l": "37u"}
+BAR_CLEARANCE = 1.2
+DECISION_CAP = {"w": "6u", "l": "6u"}
+ALIVE_CAP = {"w": "11.5u", "l": "11.5u"}
 
-PORTS = ["AVDD", "AVSS", "en", "enb", "pb", "g", "o1", "vbg", "n1", "n2", "alive"]
-PROBES = ["done", "doneb", "kickb", "u", "ub"]
+PORTS = ["AVDD", "AVSS", "en", "enb", "g", "o1", "n2", "alive"]
+PROBES = ["low", "lowb", "nref", "sd", "dt"]
 SUPPLIES = ("AVDD", "AVSS")
+TAPPED = ("rs", "nref", "rr_1", "k2", "g", "low", "alive")
 
 # floor plan and wiring
-X0 = 3.0
+X0 = 13.0
+CAP_X = 3.0
+KICK_X, KICK_Y = 2.0, 2.2
 GAP = 1.0
 WIRE = 0.4
 PAD = 0.4
@@ -253,19 +241,24 @@ def place_row(d, name, devices, below):
     return placed
 
 
-def chain_bars(x0):
-    """Bar positions and nets of the resistor chains. Returns [(x, length)], jumpers, ends."""
-    bars, jumpers, ends = [], [], []
-    x = x0
-    for first, last, count, length in CHAINS:
-        start = len(bars)
-        for k in range(count):
-            bars.append((x, length))
-            x += BAR_PITCH
-        for k in range(count - 1):
-            jumpers.append((start + k, start + k + 1, "top" if k % 2 == 0 else "bottom"))
-        ends += [(first, start), (last, start + count - 1)]
-    return bars, jumpers, ends
+def bars(d, x, y, length, nets):
+    """Horizontal rppd bars from y up, joined at the ends where neighbours share a net.
+
+    Returns the Metal1 heads of every bar as ((x, y) left, (x, y) right).
+    """
+    heads = []
+    for k in range(len(nets)):
+        trans = db.DCplxTrans(1, 90, False, x + length, y + k * BAR_PITCH)
+        child = d.pcell("rppd", {"w": f"{BAR_W:g}u", "l": f"{length:g}u", "b": 0}, trans)
+        ends = d.shapes(child, METALS[M1], trans)
+        heads.append(tuple((box.center().x, box.center().y) for box in (ends[0], ends[-1])))
+    for k in range(len(nets) - 1):
+        for side in (0, 1):
+            net = nets[k][side]
+            if net == nets[k + 1][side] and net not in SUPPLIES:
+                (xa, ya), (_, yb) = heads[k][side], heads[k + 1][side]
+                d.metal(M1, xa - 0.15, ya, xa + 0.15, yb)
+    return heads
 
 
 def main(path):
@@ -291,14 +284,11 @@ def main(path):
                 if net not in SUPPLIES:
                     channels[drain_channel].add(net, mos.strips[index])
 
-    # Resistor chains above the rows; their ends fix some columns
-    bars, jumpers, ends = chain_bars(X0)
-    columns = {net: bars[index][0] + BAR_W / 2 for net, index in ends if net not in SUPPLIES + ("g",)}
-
-    # Give every net that joins two places an M3 column, as near the middle of its leads as is free
+    # Give every net that joins two places or a resistor an M3 column, as near the middle of its leads as is free
+    columns = {}
     for net in sorted({net for channel in channels.values() for net in channel.points}):
         places = [channel for channel in channels.values() if net in channel.points]
-        if net in columns or len(places) < 2:
+        if len(places) < 2 and net not in TAPPED:
             continue
         leads = sorted(x for channel in places for x in channel.points[net])
         centre = leads[len(leads) // 2]
@@ -311,8 +301,9 @@ def main(path):
             if net in channel.points:
                 channel.add(net, x)
 
-    # Stack the channels and rows from the bottom strip up
-    nmos_y = channels["NMOS gate"].pack(1.6) + 0.9
+    # Stack the channels and rows above the kick bars, from the substrate strip up
+    strip_y = KICK_Y + (len(KICK) - 1) * BAR_PITCH + BAR_W + BAR_CLEARANCE
+    nmos_y = channels["NMOS gate"].pack(strip_y + 1.6) + 0.9
     for mos, *_ in nmos:
         mos.move(nmos_y)
     nmos_top = max(mos.active.top for mos, *_ in nmos)
@@ -324,13 +315,12 @@ def main(path):
     well_bottom = pmos_y - 0.8
     ntap_y = channels["PMOS gate"].pack(pmos_top + 0.9) + 0.5
     well_top = ntap_y + 1.6
-    strip_y = well_top + 1.5
-    bars_y = strip_y + 2.2
 
     # Run every strip and gate to its track or tie
     print("leywake_startup: leads")
     for placed, gate_channel, drain_channel, supply, tie_y in (
-            (nmos, "NMOS gate", "NMOS drain", "AVSS", 0.5), (pmos, "PMOS gate", "PMOS drain", "AVDD", ntap_y + 0.5)):
+            (nmos, "NMOS gate", "NMOS drain", "AVSS", strip_y + 0.5),
+            (pmos, "PMOS gate", "PMOS drain", "AVDD", ntap_y + 0.5)):
         for mos, drain, gate, source in placed:
             x, y = gate_points[mos], channels[gate_channel].y(gate)
             mos.gate(x, y)
@@ -345,60 +335,101 @@ def main(path):
     for channel in channels.values():
         channel.draw(d)
 
-    # Resistor bars, joined head to head
-    print("leywake_startup: resistor chains")
-    heads = []
-    for x, length in bars:
-        trans = db.DCplxTrans(1, 0, False, x, bars_y)
-        d.pcell("rppd", {"w": f"{BAR_W:g}u", "l": f"{length:g}u", "b": 0}, trans)
-        heads.append({"bottom": (x + BAR_W / 2, bars_y - 0.28), "top": (x + BAR_W / 2, bars_y + length + 0.28)})
-    for a, b, side in jumpers:
-        (xa, y), (xb, _) = heads[a][side], heads[b][side]
-        d.metal(M1, xa, y - 0.15, xb, y + 0.15)
-    for net, index in ends:
-        x, y = heads[index]["bottom"]
-        if net == "AVSS":
-            d.metal(M1, x - 0.15, strip_y + 0.5, x + 0.15, y)
-        elif net == "g":
-            d.label("g", M1, x, y)
-        else:
-            d.via(x, y, M1, M3)
+    # Put the AVDD riser and the reference array right of the rows
+    supply_x = right + 3.0
+    array_x = supply_x + 5.0
+    array_right = array_x + REFERENCE_LENGTH
+    array_y = strip_y + 1.0 + BAR_CLEARANCE
+    ring_top = array_y + (len(REFERENCE) - 1) * BAR_PITCH + BAR_W + BAR_CLEARANCE
+    width = KICK_X + KICK_LENGTH + 2.0
 
-    # Ramp detector capacitor beside the last chain, its top plate on AVDD
-    ramp_x, ramp_y = heads[dict(ends)["ramp"]]["bottom"]
-    cap_x = heads[-1]["bottom"][0] + 2.5
-    d.pcell("cmim", RAMP_CAP, db.DCplxTrans(1, 0, False, cap_x, bars_y))
-    d.via(cap_x + 0.5, bars_y + 1.0, M3, M5)
-    d.hwire(M3, ramp_x, cap_x + 0.5, bars_y + 1.0)
-    d.vwire(M3, ramp_x, ramp_y, bars_y + 1.0)
-    supply_x = right + 2.5
-    d.via(supply_x, ntap_y + 0.5, M1, TM1)
-    d.metal(TM1, supply_x - 0.82, ntap_y + 0.5, supply_x + 0.82, bars_y + 2.0)
-    width = cap_x + float(RAMP_CAP["w"].rstrip("u")) + 0.6
+    # Draw the kick resistor along the bottom, both ends at the left
+    print("leywake_startup: resistor bars")
+    taps = {}
+    kick = bars(d, KICK_X, KICK_Y, KICK_LENGTH, KICK)
+    for (left, _), (x, y) in zip(KICK, (head[0] for head in kick)):
+        if left in TAPPED:
+            taps.setdefault(left, []).append((x, y))
+            d.via(x, y, M1, M4)
 
-    # M3 columns from the lowest track of each net to its highest, or to its resistor head
+    # Draw the reference array in a ptap ring, dummies and the chain's foot tied to the ring
+    reference = bars(d, array_x, array_y, REFERENCE_LENGTH, REFERENCE)
+    ring_left, ring_right = array_x - BAR_CLEARANCE - 1.0, array_right + BAR_CLEARANCE + 1.0
+    supply_tap = None
+    for nets, heads in zip(REFERENCE, reference):
+        for side, (net, (x, y)) in enumerate(zip(nets, heads)):
+            if net == "AVSS":
+                d.metal(M1, ring_left + 0.5 if side == 0 else ring_right - 0.5, y - 0.15, x, y + 0.15)
+            elif net == "AVDD":
+                supply_tap = (x, y)
+                d.via(x, y, M1, M4)
+            elif net in TAPPED and net not in taps:
+                taps[net] = [(x, y)]
+                d.via(x, y, M1, M4)
+    d.tie("ptap1", ring_left, strip_y + 1.4, ring_left + 1.0, ring_top - 0.4)
+    d.tie("ptap1", ring_right - 1.0, strip_y + 1.4, ring_right, ring_top - 0.4)
+    d.tie("ptap1", ring_left, ring_top, ring_right, ring_top + 1.0, reach=0.0)
+
+    # Place the decision capacitor left of the rows, top plate on low and bottom plate on AVDD
+    # Keep the capacitor by low's column, because every fF on low lengthens the hold and the start-up.
+    print("leywake_startup: decision capacitor")
+    cap_y = (strip_y + 1.0 + well_top) / 2 - 3.0
+    d.pcell("cmim", DECISION_CAP, db.DCplxTrans(1, 0, False, CAP_X, cap_y))
+    low_x, low_y = CAP_X + 7.6, cap_y + 4.5
+    assert all(abs(low_y - y) > 0.65 for points in taps.values() for _, y in points), "capacitor feed on a tap line"
+    d.via(low_x, low_y, M4, TM1)
+    d.hwire(TM1, low_x, CAP_X + 3.0, low_y, width=1.64)
+    taps["low"] = [(low_x, low_y)]
+    plate_x = CAP_X + 3.0
+    d.metal(M1, plate_x - 0.2, ntap_y + 0.08, X0 - 1.0, ntap_y + 0.92)
+    d.via(plate_x, ntap_y + 0.5, M1, M5)
+    d.vwire(M5, plate_x, cap_y + 5.0, ntap_y + 0.5)
+
+    # Place the alive capacitor right of the array, top plate on alive and bottom plate on AVSS
+    print("leywake_startup: alive capacitor")
+    alive_x = ring_right + 4.0
+    alive_y = (strip_y + ring_top) / 2 - 5.75
+    d.pcell("cmim", ALIVE_CAP, db.DCplxTrans(1, 0, False, alive_x, alive_y))
+    feed_x, feed_y = alive_x - 1.6, alive_y + 5.75
+    assert all(abs(feed_y - y) > 0.65 for points in taps.values() for _, y in points), "capacitor feed on a tap line"
+    d.via(feed_x, feed_y, M4, TM1)
+    d.hwire(TM1, feed_x, alive_x + 3.0, feed_y, width=1.64)
+    taps["alive"] = [(feed_x, feed_y)]
+    plate_x = alive_x + 5.75
+    d.via(plate_x, strip_y + 0.5, M1, M5)
+    d.vwire(M5, plate_x, strip_y + 0.5, alive_y)
+
+    # Run AVDD from the n-well tie to the top of the reference chain
+    d.via(supply_x, ntap_y + 0.5, M1, M3)
+    d.via(supply_x, supply_tap[1], M3, M4)
+    d.hwire(M4, supply_x, supply_tap[0], supply_tap[1])
+    d.vwire(M3, supply_x, supply_tap[1], ntap_y + 0.5)
+
+    # Join each net's tracks on its M3 column, and run M4 out to its resistor or capacitor
     print(f"leywake_startup: {len(columns)} columns")
-    resistor_ends = {net: heads[index]["bottom"][1] for net, index in ends}
     for net, x in columns.items():
         ys = [channel.y(net) for channel in channels.values() if net in channel.points]
         for y in ys:
             d.via(x, y, M2, M3)
-        if net in resistor_ends:
-            ys.append(resistor_ends[net])
+        for tap_x, tap_y in taps.get(net, []):
+            d.via(x, tap_y, M3, M4)
+            d.hwire(M4, x, tap_x, tap_y)
+            ys.append(tap_y)
         d.vwire(M3, x, min(ys), max(ys))
 
-    # Substrate ties below the rows and below the bars, joined at the left; n-well tie above the PMOS
+    # Tie the substrate below and above the kick bars, and the n-well above the PMOS
     d.tie("ptap1", 0.0, 0.0, width, 1.0, reach=0.0)
-    d.tie("ptap1", 0.0, 1.4, 1.0, strip_y - 0.4)
-    d.tie("ptap1", 0.0, strip_y, cap_x - 1.5, strip_y + 1.0, reach=0.0)
+    d.tie("ptap1", 0.0, strip_y, width, strip_y + 1.0, reach=0.0)
+    for x in (0.35, width - 0.35):
+        d.vwire(M1, x, 0.5, strip_y + 0.5, width=0.5)
     d.tie("ntap1", X0 - 1.0, ntap_y, supply_x + 1.0, ntap_y + 1.0, reach=0.0)
     d.box(NWELL, X0 - 1.2, well_bottom, supply_x + 1.5, well_top)
     d.box(THICK_OXIDE, X0 - 0.27, nmos_y - 0.52, right + 0.27, nmos_top + 0.52)
     d.box(THICK_OXIDE, X0 - 0.62, pmos_y - 0.62, right + 0.62, pmos_top + 0.62)
 
     # Label ports and probed nets on a track
-    d.label("AVSS", M1, 10.0, 0.5)
-    d.label("AVDD", M1, 10.0, ntap_y + 0.5)
+    d.label("AVSS", M1, X0, strip_y + 0.5)
+    d.label("AVDD", M1, X0, ntap_y + 0.5)
     for net in PORTS + PROBES:
         for channel in channels.values():
             if net in channel.points:

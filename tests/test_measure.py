@@ -306,3 +306,111 @@ def test_the_command_fails_on_a_fallback_and_passes_a_clean_run(tmp_path, monkey
     (tmp_path / "run.log").write_text((CASES / "op_clean.log").read_text())
     measure.main(["oplog"])
     assert "op_fallbacks = 0" in capsys.readouterr().out
+
+
+# Dip, alive and operating points
+
+def dip_table(tmp_path, name, back, settle, alive_rise):
+    """AVDD at 3.3 V, down to 0.8 V from 2 to 4 us and back by 6 us; the core and alive come back later."""
+    names = ["time", "v(avdd)", "v(en)", "icore", "v(xdut.vbg)", "v(xdut.alive_hv)"]
+    rows = []
+    for t in grid(10e-6, 5e-9):
+        if t < 2e-6:
+            avdd = 3.3
+        elif t < 2.5e-6:
+            avdd = 3.3 - 2.5 * (t - 2e-6) / 0.5e-6
+        elif t < 4e-6:
+            avdd = 0.8
+        else:
+            avdd = min(3.3, 0.8 + 2.5 * (t - 4e-6) / (back - 4e-6))
+        if t < 2e-6:
+            core = 5e-6
+        elif t < settle:
+            core = 0.0
+        else:
+            core = 5e-6 * (1 - math.exp(-(t - settle) / 50e-9))
+        alive = avdd if (t < 2e-6 or t >= alive_rise) else 0.0
+        rows.append([t, avdd, 1.2, core, 1.2 * core / 5e-6, alive])
+    return measure.read_table(write(tmp_path / f"{name}.txt", names, rows))
+
+
+def test_dip_times_from_avdd_back_at_the_limit(tmp_path):
+    # AVDD climbs 2.5 V in 2 us from 4 us, so it passes 2.7 V at 4 + 1.9 / 2.5 * 2 = 5.52 us
+    tables = {"en_after_ramp": reference(tmp_path), "dip": dip_table(tmp_path, "dip", 6e-6, 6.5e-6, 6.6e-6)}
+    figures = measure.startup(tables)
+    assert figures["startup_dip_us"] == pytest.approx(6.5 - 5.52 + 0.05 * math.log(10), rel=0.01)
+    assert figures["alive_wrong_us"] == 0
+
+
+def test_alive_high_over_a_dead_core_is_counted(tmp_path):
+    # alive rises with AVDD at 4 us, the core at 7 us; the count starts at 5.52 us and ends where the core
+    # passes 0.3 of its on level, 50 ns * ln(1 / 0.7) after 7 us
+    tables = {"en_after_ramp": reference(tmp_path), "dip": dip_table(tmp_path, "dip", 6e-6, 7e-6, 4e-6)}
+    figures = measure.startup(tables)
+    assert figures["alive_wrong_dip_us"] == pytest.approx(7 - 5.52 + 0.05 * math.log(1 / 0.7), abs=0.02)
+    assert figures["alive_wrong_us"] == pytest.approx(figures["alive_wrong_dip_us"])
+
+
+def ramp_table(tmp_path, name, crossings, noise=0.0):
+    """i(vforce) as vbg ramps from 0 to 1.3 V, with sign changes at the given voltages, 1 uA away from them."""
+    names = ["time", "v(vbg)", "i(vforce)"]
+    rows = []
+    for step in range(261):
+        voltage = step * 0.005
+        value = -1e-6
+        for level in crossings:
+            if voltage > level:
+                value = -value
+        if voltage < 0.05:
+            value = noise * (1 if step % 2 else -1)
+        rows.append([step * 1e-5, voltage, value])
+    return measure.read_table(write(tmp_path / f"{name}.txt", names, rows))
+
+
+def test_one_operating_point_is_counted_once(tmp_path):
+    figures = measure.operating_points({"2.7": ramp_table(tmp_path, "a", [1.2], noise=1e-12)})
+    assert figures["operating_points_2.7"] == 1
+    assert figures["operating_points"] == 1
+
+
+def test_a_low_operating_point_counts_in_either_order(tmp_path):
+    # a stable low state at 0.7 V adds two crossings, as the review found on the 1 ms ramp
+    low = ramp_table(tmp_path, "a", [0.7, 0.85, 1.2])
+    good = ramp_table(tmp_path, "b", [1.2])
+    for first, second in ((low, good), (good, low)):
+        figures = measure.operating_points({"2.7": first, "3.6": second})
+        assert figures["operating_points"] == 3
+
+
+def test_noise_in_the_dead_band_is_not_an_operating_point(tmp_path):
+    table = ramp_table(tmp_path, "a", [1.2])
+    table["i(vforce)"] = [value if v < 0.5 or v > 0.9 else 1e-10 * (-1) ** index
+                          for index, (v, value) in enumerate(zip(table["v(vbg)"], table["i(vforce)"]))]
+    assert measure.operating_points({"2.7": table})["operating_points"] == 1
+
+
+def test_a_ramp_that_is_short_falling_or_dead_fails(tmp_path):
+    short = ramp_table(tmp_path, "a", [1.2])
+    short = {name: values[:100] for name, values in short.items()}
+    with pytest.raises(MeasureError):
+        measure.operating_points({"2.7": short})
+    falling = ramp_table(tmp_path, "b", [1.2])
+    falling["v(vbg)"] = falling["v(vbg)"][::-1]
+    with pytest.raises(MeasureError):
+        measure.operating_points({"2.7": falling})
+    dead = ramp_table(tmp_path, "c", [1.2])
+    dead["i(vforce)"] = [0.0] * len(dead["i(vforce)"])
+    with pytest.raises(MeasureError):
+        measure.operating_points({"2.7": dead})
+    with pytest.raises(MeasureError):
+        measure.operating_points({})
+
+
+def test_a_garbled_ramp_fails(tmp_path):
+    path = tmp_path / "points_2.7.txt"
+    path.write_text("time v(vbg) i(vforce)\n0 0 1e-9\n1e-5 0.1 x\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path)
+    path.write_text("v-sweep v(vbg) i(vforce)\n0 0 1e-9\n0.1 0.1 2e-9\n0.2 0.2 3e-9\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path)

@@ -21,7 +21,7 @@ layouts. The real-number model, the sequencer's own bench and flow, and the data
           ^    '--- READY
           '-------- ALIVE --[down shifter]-- alive_hv <-- startup
 
-        startup --kickb--> bias, amp
+        startup --kick--> g, o1       n2 --> startup
   vbg --[Ra/Rb]-- vb --> [core: Q1 8x, Q2 64x, cascodes, RL] -- n1, n2 --> [amp] --> vbg
   vbg --> [buffer: Mr lifts g, FVF M1/M2 with level shift] --> VREF
   g   --> [boost: 250 uA through follower Mb]              --> VREF --+-- decap 100 pF
@@ -29,11 +29,16 @@ layouts. The real-number model, the sequencer's own bench and flow, and the data
 ```
 
 The error amplifier holds the Brokaw cell's collector currents equal and drives vbg, which feeds the bases
-through the divider Ra/Rb. A flipped voltage follower copies vbg onto VREF through the matched level shift
-Mr/M1, so the core never sees the 100 pF capacitor or the CDAC's charge steps. On wake-up the start-up circuit
-kicks the core and bias, the sequencer runs the boost, which charges the capacitor through a follower that
-stops just below vbg, and the buffer takes VREF the last few millivolts. While EN is low, vbg and g are held
-at AVSS and o1 and pb at AVDD, so every wake starts from the same state however long the sleep was.
+through the divider Ra/Rb. Its NMOS input pair folds into resistors that drop only 0.3 V, so it keeps its gain
+with n1 and n2 at AVDD, and the loop has one operating point besides zero. A flipped voltage follower copies
+vbg onto VREF through the matched level shift Mr/M1, so the core never sees the 100 pF capacitor or the CDAC's
+charge steps. The start-up circuit compares the drop across the core's load RL with a drop set by a copy of
+the bias. While the core's current is below 60 % of its own value at 27 C (48 % at 105 C, 77 % at -40 C) it
+kicks g and pulls the amplifier's output low, and once the current is up it stops and raises ALIVE. ALIVE
+follows the core, so a dip of AVDD or any other loss of the core drops ALIVE and kicks again. The sequencer
+then runs the boost, which charges the capacitor through a follower that stops just below vbg, and the buffer
+takes VREF the last few millivolts. While EN is low, vbg and g are held at AVSS and o1 and pb at AVDD, so
+every wake starts from the same state however long the sleep was.
 
 ## Results
 
@@ -135,8 +140,8 @@ Each drawn block is one Python script on KLayout's Python module and the kit's P
 | Block | Size | Matching |
 |---|---|---|
 | leywake_core | 272.4 x 129.6 um | Q1 (8) and Q2 (64) in one common-centroid array inside a ring of 56 dummies (a row above and below, two columns at each side), which run as one diode on dd with 0.5 uA from the bias so that ngspice's Newton iteration converges, and a 120 fF MIM beside the array that gives c1 the collector capacitance of c2; the rppd units of RL1, RL2, R1, R2 with its trim segments, Ra and Rb interleaved in one row with dummy ends |
-| leywake_amp | 145.3 x 63.1 um | input pair in ABBA units with dummy fingers, mirror devices side by side with dummies, Miller capacitor and zero resistor beside the second stage |
-| leywake_startup | 120.4 x 93.7 um | compact rows with the ramp detector's capacitor and the resistor chains above |
+| leywake_amp | 145.3 x 97.7 um | input pair in ABBA units with dummy fingers and its degeneration bars interleaved, the two folding resistors side by side between dummy bars, the cascodes and both halves of the NMOS mirror as adjacent pairs on one centre line, compensation capacitor between the bias row and the mirror |
+| leywake_startup | 292.1 x 39.7 um | comparator pair as B A B with its loads symmetric above it, the 18 bars of the reference resistors in one array with dummy bars at both ends and its own substrate ring, the four bars of the kick resistor along the bottom |
 
 ![Brokaw core](doc/layout_core.png)
 
