@@ -43,7 +43,7 @@ tran 1n 10u 0 50n uic
 let icore = v(xdut.xcore.e)
 wrdata startup_ramp_1us.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 
-* EN high through 2 us and 4 us ramps, between the ramp detector's trip and o1's slew
+* EN high through 2 us and 4 us ramps, near the first stage's old slew limit
 alterparam avdd_ramp=2u
 reset
 tran 1n 11u 0 50n uic

@@ -19,7 +19,7 @@ tran 1n 14u 0 50n uic
 let icore = v(xdut.xcore.e)
 wrdata startup_en_after_ramp.txt v(avdd) v(en) icore v(vref) v(xdut.vbg) v(xdut.alive_hv)
 
-* EN high through a 1 ms ramp, where the sense's trip point decides
+* EN high through a 1 ms ramp, where the loop once held a second low state
 alterparam en_on=2u
 alterparam avdd_start=3u
 alterparam avdd_ramp=1m

@@ -21,10 +21,10 @@ figures and keeps its deck and log under its own folder. A run that fails, times
 makes the target fail, and ``-k`` lets the other runs finish. The configuration has no layout keys, so every
 figure comes from the schematics.
 
-The run reported here was started with ``make -k -j 4 crossings`` on a machine of eight cores, on 26
-December 2026 from 12:42 to 12:50 UTC, while a schematic sign-off simulation used the other cores. It ran on
-the circuits and benches of commit 3557902, from the working tree just before that commit was made, and every
-one of its 42 runs gave its figures.
+The run reported here was started with ``make -k -j 3 crossings`` on a machine of eight cores, on 26
+December 2026 from 17:06 to 17:24 UTC, while a sign-off run of the start-up block used two other cores. It
+ran on the circuits and benches of commit 29ca819, from the working tree just before that commit was made,
+and every one of its 42 runs gave its figures.
 
 Corners
 -------
@@ -99,12 +99,12 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - fast_slow_passives
    * - startup.startup_us
      - max 2
-     - 1.982
-     - 1.643
-     - 1.014
-     - 1.339
-     - 0.934
-     - 1.828
+     - 2.002
+     - 2.836
+     - 2.093
+     - 1.778
+     - 1.450
+     - 1.719
    * - startup.stuck_cases
      - 
      - 0
@@ -117,98 +117,98 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - max 1.6 (project)
      - 1.249
      - 1.258
-     - 1.233
-     - 1.232
+     - 1.234
+     - 1.231
      - 1.250
      - 1.240
    * - startup.vbg_peak_v
      - 
-     - 1.380
-     - 1.420
-     - 1.449
-     - 1.435
-     - 1.448
-     - 1.410
+     - 1.250
+     - 1.225
+     - 1.203
+     - 1.255
+     - 1.212
+     - 1.664
    * - supply.vref_peak_v
      - max 1.6 (project)
-     - 1.493
-     - 1.524
-     - 1.326
-     - 1.489
-     - 1.528
-     - 1.417
+     - 1.272
+     - 1.261
+     - 1.242
+     - 1.260
+     - 1.254
+     - 1.266
    * - supply.vbg_peak_v
      - 
-     - 1.748
-     - 1.670
-     - 1.577
-     - 1.673
-     - 1.721
-     - 1.620
+     - 1.281
+     - 1.267
+     - 1.244
+     - 1.262
+     - 1.253
+     - 1.419
    * - supply.step_recovery_us
      - 
-     - 2.031
-     - 1.456
-     - 1.630
-     - 0.942
-     - 1.464
-     - 1.883
+     - 1.020
+     - 1.191
+     - 0.882
+     - 0.739
+     - 0.813
+     - 1.093
    * - wake.wakeup_us
      - max 5 (stretch 2)
-     - 2.579
-     - 2.732
-     - 2.079
-     - 1.763
-     - 1.806
-     - 2.127
+     - 3.774
+     - 4.199
+     - 3.290
+     - 3.088
+     - 2.697
+     - 2.900
    * - wake.vref_ready_v
      - 1.176 to 1.224
-     - 1.2000
-     - 1.2034
-     - 1.1886
-     - 1.1906
-     - 1.1931
-     - 1.2011
+     - 1.200
+     - 1.204
+     - 1.189
+     - 1.190
+     - 1.193
+     - 1.202
    * - wake.vce_max_v
      - max 1.2 at 3.6 V
-     - 0.950
-     - 0.714
-     - 0.717
-     - 0.957
-     - 0.874
-     - 0.888
+     - 1.017
+     - 0.747
+     - 0.737
+     - 0.921
+     - 0.892
+     - 1.057
    * - wake.vbg_at_en_v
      - 
-     - 1.2e-06
-     - 6.4e-06
-     - -4.7e-07
-     - -1.9e-08
-     - -7.4e-08
-     - 5.1e-07
+     - 4.3e-08
+     - -4e-08
+     - 8.5e-09
+     - -2.1e-08
+     - -9.2e-08
+     - -3.2e-07
    * - wake.vref_after_ready_mv
      - max 1
-     - 2.8e-05
-     - 6.2e-07
-     - 1.5e-06
-     - 7.2e-07
-     - 1.0e-06
-     - 7.3e-06
+     - 0.001
+     - 0.0025
+     - 0.0019
+     - 0.00087
+     - 0.0014
+     - 0.0018
    * - loop.phase_margin_core_deg
      - min 45
-     - 94.50
-     - 88.44
-     - 77.69
-     - 83.60
-     - 82.02
-     - 92.42
+     - 83.3
+     - 83.6
+     - 80.0
+     - 78.6
+     - 81.4
+     - 84.4
    * - loop.phase_margin_buffer_deg
      - min 45
-     - 60.63
-     - 60.14
-     - 54.89
-     - 55.60
-     - 56.46
-     - 59.58
+     - 68.7
+     - 64.9
+     - 60.6
+     - 64.4
+     - 63.4
+     - 67.5
    * - loop.op_fallbacks
      - 
      - 0
@@ -219,12 +219,12 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 0
    * - loop_boost.phase_margin_boost_deg
      - min 45
-     - 93.77
-     - 104.54
-     - 107.27
-     - 96.62
-     - 102.21
-     - 102.01
+     - 91.0
+     - 102.1
+     - 105.2
+     - 94.2
+     - 100.0
+     - 100.2
    * - loop_boost.op_fallbacks
      - 
      - 0
@@ -235,28 +235,28 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 0
    * - psrr.psrr_dc_db
      - min 45
-     - 51.78
-     - 41.81
-     - 54.65
-     - 62.87
-     - 88.37
-     - 94.71
+     - 57.6
+     - 56.1
+     - 57.7
+     - 58.4
+     - 63.1
+     - 63.9
    * - psrr.psrr_100k_db
      - 
-     - 16.57
-     - 15.31
-     - 18.94
-     - 20.04
-     - 19.62
-     - 16.60
+     - 43.1
+     - 46.2
+     - 47.9
+     - 46.4
+     - 48.0
+     - 45.3
    * - psrr.g_headroom_v
      - 
-     - 0.392
-     - 0.445
-     - 0.556
-     - 0.501
-     - 1.006
-     - 1.125
+     - 0.391
+     - 0.444
+     - 0.555
+     - 0.500
+     - 1.005
+     - 1.123
    * - psrr.op_fallbacks
      - 
      - 0
@@ -267,20 +267,20 @@ The table gives each figure as its bench printed it, at the mid trim code.
      - 0
    * - burst.vref_deviation_mv
      - max 0.5
-     - 0.040
-     - 0.159
-     - 0.005
-     - 0.015
-     - 0.034
+     - 0.148
+     - 0.024
+     - 0.062
      - 0.046
+     - 0.045
+     - 0.129
    * - burst.idd_conversion_ua
      - max 180 at tt
-     - 79.3
-     - 79.9
-     - 96.8
-     - 96.4
-     - 97.3
-     - 81.0
+     - 101.0
+     - 99.0
+     - 119.9
+     - 123.1
+     - 123.3
+     - 104.3
 
 The limits are the specification's, except for the two VREF peaks (the project's rows vref_peak and
 vref_peak_supply), vref_after_ready_mv (the project's row ready_settled) and phase_margin_boost_deg (the
@@ -290,35 +290,28 @@ the figures here only show the trend. The conversion current is the specificatio
 Rows that miss
 --------------
 
-The DC supply rejection misses at slow_hot_low, at 41.81 dB against the specification's 45 dB. vbg alone
-rejects far more there, and the loss is in the level shift, whose mirror devices for Ir and Ib sit at unequal
-drain voltages (finding RD-6 of the design review). The case is a row of the project's own in the sign-off
-(psrr_dc_slow_hot), listed in the pending list.
+The start-up misses at three corners with AVDD at 2.7 V: 2.84 us at slow_hot_low, 2.09 us at fast_hot_low
+and 2.00 us at slow_cold (2.0023 us) against 2 us, each in the case with EN raised after the ramp. The seed
+that runs the core monitor and pulls o1 down comes from a long PMOS with AVDD on its gate and is smallest at
+2.7 V, so the loop rises slowly until the core conducts. The case is listed in the pending list and described
+in the design failures (Start-up at 2.7 V).
 
-The stretch goal of a 2 us wake-up is met only at fast_cold_low (1.76 us) and slow_fast_passives (1.81 us).
-It is missed at slow_cold (2.58 us), slow_hot_low (2.73 us), fast_hot_low (2.08 us) and fast_slow_passives
-(2.13 us). It gates nothing.
+The stretch goal of a 2 us wake-up is missed at every crossing, from 2.70 us at slow_fast_passives to 4.20 us
+at slow_hot_low. It gates nothing, but the wake-up at slow_hot_low has the least margin to its 5 us row.
 
-Every other figure meets its row. The start-up at slow_cold, 1.98 us against 2 us, has the least margin.
-At fast_cold_low the startup bench shows no stuck case: on the 1 ms ramp the loop leaves the low state that
-the review found before AVDD reaches 2.7 V, where that case's time starts, so the case reads zero. The low
-state itself is listed in the pending list (rd2_low_state) until the DC bench that counts the loop's
-operating points is built.
+Every other figure meets its row. The DC supply rejection, which missed at slow_hot_low before the redesign
+(41.81 dB), is 56.1 dB there. The startup bench shows no stuck case at any crossing, and the dip case reads
+zero at every one, because the core is back before AVDD reaches 2.7 V again.
 
 Changes since the last run
 --------------------------
 
-The run before this one, at commit b17221b, ran five corners with Sparse 1.3 and the old start-up measure.
-This run adds fast_cold_low, solves with KLU except in the loop_boost bench, and judges each start-up case
-against the core's on level from the case with EN raised after the ramp. Most figures that both runs give at
-the five corners agree within 0.2 %. The loop bench's phase margins moved by up to 0.14 deg, because it now
-takes 10 points a decade instead of 20. The supply bench's step recovery moved by up to 0.08 us (1.55 to 1.63
-us at fast_hot_low) and the burst bench's vref_deviation_mv by up to 7 uV, because their time step may now
-grow to 50 ns and 20 ns where it was held to 5 ns. vbg at EN and VREF after READY lie at the microvolt level
-and differ more. No operating point fell back to a transient. The loop runs at slow_cold, slow_hot_low and
-fast_slow_passives, the loop_boost runs at slow_hot_low and fast_slow_passives, and the psrr runs at slow_cold
-and fast_slow_passives needed ngspice's dynamic gmin stepping, which completed each time; elsewhere Newton
-iteration converged alone.
+The run before this one, at commit 3557902, ran the same six corners on the start-up with a latch and the
+unfolded amplifier. Since then the start-up, the amplifier and the devices on pb were redesigned (findings
+RD-2 to RD-6 of the design review), and the startup bench gained the dip case. The start-up is slower at
+every crossing but fast_slow_passives, the vbg and VREF peaks of the AVDD step and the second boost fell from
+up to 1.75 and 1.53 V to 1.42 and 1.27 V, the supply rejection at 100 kHz rose from 15 to 20 dB to 43 to 48
+dB, and the wake-up grew by 0.8 to 1.5 us. No operating point fell back to a transient.
 
 Mismatch samples on every start-up case
 ---------------------------------------
@@ -326,8 +319,9 @@ Mismatch samples on every start-up case
 CI runs the start-up's ten mismatch samples only on the two cases that decide them, EN raised after the ramp
 and EN high through the 1 ms ramp (the startup_slow_ramp bench). ``make samples`` runs the whole startup
 bench on the same ten samples at tt and 2.7 V, with the three blocks extracted, through
-``crossings/samples.toml``, which CI never reads. The run reported here was made on 26 December 2026 from
-13:03 to 13:09 UTC on the circuits and benches of commit 85df98b, and every one of its eleven runs gave its
+``crossings/samples.toml``, which CI never reads. It was not run again after the redesign of the start-up;
+the sign-off's own ten samples on the two deciding cases are in the README's results table. The run reported
+here was made on 26 December 2026 from 13:03 to 13:09 UTC on the circuits and benches of commit 85df98b, and every one of its eleven runs gave its
 figures.
 
 .. list-table::

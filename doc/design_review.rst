@@ -86,8 +86,9 @@ Findings of the first review
      - The wake-up budget at slow_cold leaves 0.1 us for extraction.
      - high
      - Covered by the fixes of DR-4 and DR-11, with a target of 3.5 us at the worst schematic corner.
-     - wake bench (``wakeup``) at every corner: 2.58 us worst on the schematic (slow_cold) and 3.12 us worst
-       extracted (fast_hot) in the runs of the README's results table
+     - wake bench (``wakeup``) at every corner: 3.77 us worst on the schematic and 3.74 us worst extracted
+       (both slow_cold) in the runs of the README's results table; the start-up's redesign raised the worst
+       extracted figure from 3.12 us, which the pending list keeps (``wakeup_loss``)
 
 Cases of the second review
 --------------------------
@@ -179,7 +180,7 @@ the schematics (see the crossings document).
      - high
      - Every start-up aid moved into the start-up block, whose redesign cut it from 56 transistors to 25, with
        no latch and no ramp detector. The amplifier keeps a limiter in M5's source and a clamp that keeps M5 above 3
-       uA, both parts of its output stage. vbg peaks at 1.48 V in the start-up cases (sign-off run).
+       uA, both parts of its output stage. vbg peaks at 1.47 V in the start-up cases (sign-off run).
      - startup bench (``startup``, ``vbg_peak_v`` printed), loop bench (``phase_margin_core``)
    * - RC-6
      - An AVDD step from 2.7 to 3.6 V in 100 ns lifts vbg to 1.85 V and VREF to 1.50 V, and ramps between 1.2
@@ -187,7 +188,7 @@ the schematics (see the crossings document).
      - high
      - Mended with the redesign after four earlier attempts (see the design failures). o1 has no capacitor to
        vbg and follows AVDD on M5's gate capacitance, and M5 is limited to 1.5 times its working current, so
-       the step lifts VREF to at most 1.30 V and vbg to 1.48 V, and the 1, 2 and 4 us ramps start without a
+       the step lifts VREF to at most 1.30 V and vbg to 1.47 V, and the 1, 2 and 4 us ramps start without a
        peak above 1.25 V (sign-off run).
      - startup bench (the 1, 2 and 4 us ramps, the project's own row ``vref_peak``) and supply bench (the
        step, ``step_recovery_us``, ``vbg_peak_v``, the project's own row ``vref_peak_supply``)
@@ -195,8 +196,8 @@ the schematics (see the crossings document).
      - The boost's edges kick g and vbg, and the reference loop needs 0.9 us to recover after the boost.
      - medium
      - The boost takes its mirror from its own diode, switched with the boost, so pb no longer carries it.
-     - wake bench (``wakeup``), at most 2.73 us on the schematic at every corner and crossing (crossings run
-       of 3557902)
+     - wake bench (``wakeup``), at most 4.20 us on the schematic at every corner and crossing (crossings run
+       of 29ca819)
    * - RC-8
      - The loop that holds x through M2 while BOOST is high is checked by no bench.
      - medium
@@ -313,7 +314,8 @@ blocks extracted, on the circuits of the commit that lands the redesign.
        after the AVDD ramp, the time step may grow to 50 ns where it was held to 5 ns, the loop benches alter
        the probes' AC levels instead of parsing the circuit again, and the start-up's mismatch samples run the
        two cases that decide them (startup_slow_ramp bench). No bench has a time limit.
-     - the CI run named in the README's results table (9 min 27 s and 59 CPU minutes on 8 cores)
+     - the CI run named in the README's results table (15 min 57 s and 78 CPU minutes on 8 cores, shared with
+       a 3-core simulation)
    * - RD-9
      - The README placed dummies among Q1 and Q2, DR-6's row claimed a re-arm on every AVDD power-up, the
        start-up's comment gave a sense trip of 70 to 80 % of vbg, the wake bench said vce1 covers the

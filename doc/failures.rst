@@ -109,8 +109,8 @@ AVDD step while enabled
 
    The redesign of the start-up and the amplifier removed the ramp detector and mended both cases: o1
    carries no capacitor to vbg, so it follows AVDD on M5's gate capacitance, and a limiter holds M5 to 1.5
-   times its working current. In the development sign-off run with the blocks extracted, the step lifts
-   VREF to at most 1.30 V and vbg to 1.48 V, and the 4 us ramp starts in 0.96 us at fast_hot.
+   times its working current. In the sign-off run of the README's results table, the step lifts
+   VREF to at most 1.30 V and vbg to 1.47 V, and the 4 us ramp starts in 0.96 us at fast_hot.
 
 Start-up that falls back after the kick on a slow ramp
    In the CI run of 38c348e, mismatch sample 8 of the startup bench at tt, with the three blocks extracted,
@@ -220,7 +220,9 @@ ALIVE that reported the kick
    gate's pull-up is now weak and alive carries 200 fF, so ALIVE rises 0.2 to 0.5 us after the core is up
    and still falls at once. A first version made the weak device the one whose gate is on low, which put
    25 fF on the decision node and slowed the start-up at slow_cold from 2.02 to 2.29 us (schematic), so the
-   weak device is the one on enb.
+   weak device is the one on enb. In the CI run of the README's results table VREF stands at 1.16 to 1.17 V
+   at the end of the boost at the three corners, but at 0.13 V in the wake at tt and 3.6 V, so the early
+   ALIVE is not gone there (open, listed with the wake-up loss).
 
 Start-up at 2.7 V (open)
    At ss, 2.7 V, -40 C, and at tt with 2.7 V in the mismatch samples, the case with EN raised after the
@@ -246,9 +248,10 @@ Start-up at 2.7 V (open)
    a resistor across a gate voltage, is the next step.
 
 Temperature coefficients of the mismatch samples (open)
-   In the development sign-off run with the redesigned amplifier extracted, the worst of the 30 mismatch
-   samples at tt trims to 56.5 ppm/C against the project's 50 ppm/C (33.5 ppm/C before the redesign), and
-   the untrimmed sigma is 0.98 % (0.91 %). A sample far from the mid code needs several trim steps, and each
+   With the redesigned amplifier extracted, the worst of the 30 mismatch samples at tt trims to 62.9 ppm/C
+   (sample 20, CI run of the README's results table) against the project's 50 ppm/C, 56.5 ppm/C in a
+   development sign-off run before the alive gate gained two devices and so moved every later draw, and 33.5
+   ppm/C before the redesign. The untrimmed sigma is 1.02 % (0.91 % before). A sample far from the mid code needs several trim steps, and each
    step tilts the temperature coefficient by about 10 ppm/C, so the spread of the coefficient follows the
    amplifier's offset. On the schematic the worst of the same 30 samples is 42.6 ppm/C. One attempt, 60
    kOhm in the sources of the NMOS mirror, gave 47.7 ppm/C on the schematic and was not kept. Wider folding

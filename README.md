@@ -44,46 +44,49 @@ every wake starts from the same state however long the sleep was.
 
 The extracted columns come from `signoff run signoff/leywake.toml`, which simulates the core, the amplifier
 and the start-up from their extracted layouts (the core from Magic's netlist with self-heating turned off, see
-below). The schematic columns come from `signoff sim signoff/leywake.toml wake burst off trim psrr loop
-loop_boost startup supply --schematic --samples 0` (transistors with estimated wire loads everywhere). Both
-were run on 26 December 2026 on the circuits and benches of this commit. Every bench runs at the mid trim code
-at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives),
-and the worst column gives the worst of the three. The sign-off writes its own table to
-`build/signoff/leywake/spec/table.md`, where it calls every figure of a configuration of kind models "on the
-schematic", although the three drawn blocks are extracted there. The last CI run, `.ci/run` on a clean clone
-on 8 cores at commit 50f0c99, took 9 min 27 s and 59 CPU minutes, and its extracted figures equal those
-of the table.
+below), as run by CI on a clean clone at commit 29ca819. The schematic columns come from `signoff sim
+signoff/leywake.toml wake burst off trim psrr loop loop_boost startup supply operating_points --schematic
+--samples 0` (transistors with estimated wire loads everywhere), run on the same circuits. Both were run on 26
+December 2026. Every bench runs at the mid trim code at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs
+passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the worst column gives the worst of the three.
+The sign-off writes its own table to `build/signoff/leywake/spec/table.md`, where it calls every figure of a
+configuration of kind models "on the schematic", although the three drawn blocks are extracted there. That CI
+run, `.ci/run` with an empty HOME on 8 cores while a 3-core schematic simulation shared the machine, took 15
+min 57 s and 78 CPU minutes.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
 |---|---|---|---|---|---|---|
-| VREF at READY | 1.176 to 1.224 V | 1.1959 V | 1.1887 V (fast_hot) | 1.1959 V | 1.1887 V (fast_hot) | wake |
-| Wake-up to 1 mV of final, from EN | 5 us | 1.85 us | 2.58 us (slow_cold) | 2.18 us | 3.12 us (fast_hot) | wake |
-| Wake-up, 10 mismatch samples at tt | 5 us | not run | | | 2.22 us (sample 1) | wake |
-| VREF after READY, distance from final | 1 mV | 7.3e-07 mV | 2.8e-05 mV (slow_cold) | 0.00019 mV | 0.0091 mV (fast_hot) | wake |
-| vbg when EN rises |  | 9.9e-09 V | -1.2e-06 V (fast_hot) | 1.1e-07 V | -2.2e-06 V (fast_hot) | wake |
-| VREF at the end of the boost |  | 1.150 V | 1.122 V (slow_cold) | 1.151 V | 1.108 V (fast_hot) | wake |
-| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 0.899 V | 0.997 V (slow_cold) | 0.830 V | 0.946 V (slow_cold) | wake |
-| VREF at bit decisions, from static | 0.5 mV | 0.025 mV | 0.040 mV (slow_cold) | 0.126 mV | 0.189 mV (fast_hot) | burst |
-| Supply current during conversion | 180 uA at tt | 88.3 uA |  | 88.3 uA |  | burst |
-| VREF error after trim | 0.3 % | +0.019 % | -0.161 % (slow_cold) | +0.019 % | -0.161 % (slow_cold) | trim |
-| VREF error after trim, 30 mismatch samples at tt | 0.3 % | not run | | | +0.206 % (sample 20) | trim |
-| VREF error at the mid code, sigma of 30 samples | reported | not run | | | 0.91 % | trim |
-| Temperature coefficient after trim | 50 ppm/C | 15.2 ppm/C | 16.0 ppm/C (fast_hot) | 15.2 ppm/C | 16.0 ppm/C (fast_hot) | trim |
-| Temperature coefficient, 30 mismatch samples at tt | 50 ppm/C | not run | | | 33.5 ppm/C (sample 20) | trim |
-| DC PSRR | 45 dB | 93.7 dB | 51.8 dB (slow_cold) | 93.7 dB | 51.8 dB (slow_cold) | psrr |
-| DC PSRR at ss, 2.7 V, 105 C | 45 dB | 41.8 dB | | 41.8 dB | | psrr |
-| PSRR at 100 kHz | reported | 18.0 dB | 16.6 dB (slow_cold) | 17.7 dB | 16.3 dB (slow_cold) | psrr |
-| Phase margin, reference loop | 45 deg | 87.5 deg | 78.5 deg (fast_hot) | 68.2 deg | 59.6 deg (fast_hot) | loop |
-| Phase margin, buffer loop | 45 deg | 58.2 deg | 54.5 deg (fast_hot) | 60.5 deg | 56.4 deg (fast_hot) | loop |
-| Phase margin, x held during the boost | 45 deg | 101.2 deg | 93.8 deg (slow_cold) | 101.2 deg | 93.8 deg (slow_cold) | loop_boost |
-| Start-up, worst case of the bench | 2 us | 1.33 us | 1.98 us (slow_cold) | 1.48 us | 2.34 us (fast_hot) | startup |
-| Start-up, 10 mismatch samples at tt, 2.7 V | 2 us | not run | | | 8 us or more (sample 8, stuck) | startup_slow_ramp |
-| VREF peak, start-up cases | 1.6 V | 1.244 V | 1.278 V (fast_hot) | 1.245 V | 1.549 V (fast_hot) | startup |
-| vbg peak, start-up cases |  | 1.42 V | 1.52 V (fast_hot) | 1.44 V | 1.78 V (fast_hot) | startup |
-| VREF peak, AVDD step and second boost | 1.6 V | 1.506 V | 1.506 V (tt) | 1.542 V | 1.542 V (tt) | supply |
-| vbg peak, AVDD step and second boost |  | 1.69 V | 1.75 V (slow_cold) | 1.75 V | 1.82 V (slow_cold) | supply |
-| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | 1.06 us | 2.03 us (slow_cold) | 3.03 us | 3.58 us (fast_hot) | supply |
-| Powered-down current | 200 nA at fast_hot | not run | 2.52 nA (fast_hot) | not run | 2.23 nA (fast_hot) | off |
+| VREF at READY | 1.176 to 1.224 V | 1.1963 V | 1.1895 V (fast_hot) | 1.1963 V | 1.1895 V (fast_hot) | wake |
+| Wake-up to 1 mV of final, from EN | 5 us | 2.75 us | 3.77 us (slow_cold) | 2.92 us | 3.74 us (slow_cold) | wake |
+| Wake-up, 10 mismatch samples at tt | 5 us | not run | | | 3.04 us (sample 6) | wake |
+| VREF after READY, distance from final | 1 mV | 0.0016 mV | 0.0021 mV (fast_hot) | 0.0010 mV | 0.0013 mV (fast_hot) | wake |
+| vbg when EN rises |  | -1.7e-07 V | -2.0e-07 V (fast_hot) | -1.2e-07 V | -6.7e-07 V (fast_hot) | wake |
+| VREF at the end of the boost |  | 1.166 V | 1.140 V (fast_hot) | 1.167 V | 1.160 V (slow_cold) | wake |
+| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 1.037 V | 1.145 V (slow_cold) | 0.908 V | 1.117 V (slow_cold) | wake |
+| VREF at bit decisions, from static | 0.5 mV | 0.079 mV | 0.148 mV (slow_cold) | 0.124 mV | 0.204 mV (slow_cold) | burst |
+| Supply current during conversion | 180 uA at tt | 112.7 uA |  | 112.8 uA |  | burst |
+| VREF error after trim | 0.3 % | +0.052 % | -0.156 % (slow_cold) | +0.052 % | -0.156 % (slow_cold) | trim |
+| VREF error after trim, 30 mismatch samples at tt | 0.3 % | not run | | | -0.202 % (sample 4) | trim |
+| VREF error at the mid code, sigma of 30 samples | reported | not run | | | 1.02 % | trim |
+| Temperature coefficient after trim | 50 ppm/C | 15.5 ppm/C | 16.2 ppm/C (fast_hot) | 15.5 ppm/C | 16.2 ppm/C (fast_hot) | trim |
+| Temperature coefficient, 30 mismatch samples at tt | 50 ppm/C | not run | | | 62.9 ppm/C (sample 20) | trim |
+| DC PSRR | 45 dB | 63.5 dB | 57.6 dB (slow_cold) | 63.5 dB | 57.6 dB (slow_cold) | psrr |
+| DC PSRR at ss, 2.7 V, 105 C | 45 dB | 56.1 dB | | 56.1 dB | | psrr |
+| PSRR at 100 kHz | reported | 46.7 dB | 43.1 dB (slow_cold) | 43.8 dB | 40.9 dB (slow_cold) | psrr |
+| Phase margin, reference loop | 45 deg | 83.0 deg | 82.0 deg (fast_hot) | 64.9 deg | 63.9 deg (fast_hot) | loop |
+| Phase margin, buffer loop | 45 deg | 65.6 deg | 60.8 deg (fast_hot) | 65.6 deg | 61.0 deg (fast_hot) | loop |
+| Phase margin, x held during the boost | 45 deg | 99.1 deg | 91.0 deg (slow_cold) | 99.1 deg | 91.0 deg (slow_cold) | loop_boost |
+| Operating points of the loop besides zero | exactly 1 (project) | 1 | 1 | 1 | 1 | operating_points |
+| Start-up, worst case of the bench | 2 us | 1.60 us | 2.00 us (slow_cold) | 1.82 us | 2.76 us (slow_cold) | startup |
+| Start-up, 4 us AVDD ramp with EN high | 2 us | 0.92 us | 0.97 us (slow_cold) | 0.88 us | 1.56 us (slow_cold) | startup |
+| Start-up after an AVDD dip to 0.8 V | 2 us | 0 us | 0 us | 0 us | 0 us | startup |
+| Start-up, 10 mismatch samples at tt, 2.7 V | 2 us | not run | | | 2.17 us (sample 3) | startup_slow_ramp |
+| VREF peak, start-up cases | 1.6 V | 1.244 V | 1.249 V (slow_cold) | 1.245 V | 1.249 V (slow_cold) | startup |
+| vbg peak, start-up cases |  | 1.34 V | 1.34 V (tt) | 1.37 V | 1.47 V (slow_cold) | startup |
+| VREF peak, AVDD step and second boost | 1.6 V | 1.260 V | 1.272 V (slow_cold) | 1.282 V | 1.297 V (slow_cold) | supply |
+| vbg peak, AVDD step and second boost |  | 1.26 V | 1.28 V (slow_cold) | 1.34 V | 1.47 V (slow_cold) | supply |
+| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | 0.95 us | 1.02 us (slow_cold) | 1.59 us | 1.65 us (slow_cold) | supply |
+| Powered-down current | 200 nA at fast_hot | not run | 3.81 nA (fast_hot) | not run | 4.12 nA (fast_hot) | off |
 
 Every row is now measured with the three blocks extracted at every corner and sample. The trim bench searches
 the 16 codes at 27 C by DC sweeps and then sweeps the temperature alone at the kept code, and every static
@@ -94,14 +97,18 @@ each of them (`layout/no_selfheat.py`), as the schematic has. The review of the 
 unit heats by about 3 mK there, which moves VREF by about 40 uV. The DC figures are the same on the schematic
 and extracted, because the extraction adds only capacitance.
 
-Three rows are open. With EN high through a 4 us AVDD ramp at fast_hot, the start-up takes 2.34 us, above its
-2 us limit, because the ramp detector does not trip and the amplifier's output slews behind AVDD. In mismatch
-sample 8 at 2.7 V, the loop falls into a second stable low state on the 1 ms ramp and the core stays at 10 %
-of its current to the end of the run. At ss, 2.7 V, 105 C the DC PSRR is 41.8 dB, because the mirror devices
-of Ir and Ib sit at unequal drain voltages. The start-up's redesign takes these over (see the design review).
-The stretch goal of a 2 us wake-up is missed at every corner, while the TC meets its 30 ppm/C stretch goal at
-the three corners. Every row that is not met, and every part that is not built yet, is listed in
-`signoff/pending`, which CI prints.
+Four rows are open. The start-up is slow at 2.7 V: at slow_cold the case with EN raised again after 1 us
+takes 2.76 us extracted (2.00 us on the schematic), and at tt and 2.7 V the ten mismatch samples take 2.05 to
+2.17 us, against 2 us. The seed current that runs the core monitor and pulls the amplifier's output down comes
+from a long PMOS with AVDD on its gate, so it is smallest at 2.7 V and -40 C, and the loop rises slowly until
+the core conducts. The same case misses in the start-up's own configuration (2.22 us). The worst of the 30
+mismatch samples trims to 62.9 ppm/C against the project's 50 ppm/C, because a sample far from the mid code
+needs several trim steps and each tilts the coefficient. The redesign also cost wake-up time: 3.74 us worst
+extracted, where the first drawn circuit took 3.12 us. The loop's second stable low state, the kick that ended
+on the bias current, the start-up that did not re-arm after a dip, the overdrive on a 4 us ramp and the DC
+PSRR at ss, 2.7 V, 105 C are mended (see the design review). The stretch goal of a 2 us wake-up is missed at
+every corner, while the TC meets its 30 ppm/C stretch goal at the three corners. Every row that is not met,
+and every part that is not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -141,7 +148,7 @@ Each drawn block is one Python script on KLayout's Python module and the kit's P
 |---|---|---|
 | leywake_core | 272.4 x 129.6 um | Q1 (8) and Q2 (64) in one common-centroid array inside a ring of 56 dummies (a row above and below, two columns at each side), which run as one diode on dd with 0.5 uA from the bias so that ngspice's Newton iteration converges, and a 120 fF MIM beside the array that gives c1 the collector capacitance of c2; the rppd units of RL1, RL2, R1, R2 with its trim segments, Ra and Rb interleaved in one row with dummy ends |
 | leywake_amp | 145.3 x 97.7 um | input pair in ABBA units with dummy fingers and its degeneration bars interleaved, the two folding resistors side by side between dummy bars, the cascodes and both halves of the NMOS mirror as adjacent pairs on one centre line, compensation capacitor between the bias row and the mirror |
-| leywake_startup | 292.1 x 39.7 um | comparator pair as B A B with its loads symmetric above it, the 18 bars of the reference resistors in one array with dummy bars at both ends and its own substrate ring, the four bars of the kick resistor along the bottom |
+| leywake_startup | 292.1 x 39.7 um | comparator pair as B A B with its loads symmetric above it, the 18 bars of the reference resistors in one array with dummy bars at both ends and its own substrate ring, the four bars of the kick resistor along the bottom, the alive gate's long PMOS at the end of the PMOS row and its capacitor right of the resistor array |
 
 ![Brokaw core](doc/layout_core.png)
 
@@ -187,16 +194,16 @@ outside CI:
     make -k -j 3 crossings
 
 The crossings document gives the figures of the last such run, made on 26 December 2026 on the circuits
-and benches of commit 3557902, from the schematics. Every one of its 42 runs gave its figures, and only the DC
-PSRR at slow and hot at low supply (41.8 dB) misses a limit; the stretch goal of a 2 us wake-up is missed at
-four of the six.
+and benches of commit 29ca819, from the schematics. Every one of its 42 runs gave its figures. The start-up
+misses at the three crossings with AVDD at 2.7 V (up to 2.84 us at slow and hot at low supply), and the
+stretch goal of a 2 us wake-up is missed at all six.
 
 Run the whole startup bench on the ten mismatch samples at 2.7 V with the blocks extracted, outside CI (CI
 runs those samples on the two cases that decide them):
 
     make samples
 
-The crossings document gives that run's figures too.
+The crossings document gives the figures of its last run, made before the start-up's redesign.
 
 ## Files
 
