@@ -22,8 +22,8 @@ xdut AVDD 0 DVDD EN BOOST TRIM0 TRIM1 TRIM2 TRIM3 ALIVE VREF leywake
 .nodeset v(xdut.xcore.c1)=1.21 v(xdut.xcore.c2)=1.21 v(xdut.n1)={vdd-0.8} v(xdut.n2)={vdd-0.8}
 
 * start the amplifier near its working point
-* o1 is high impedance, and the rppd chains that hang from it carry no DC
-* current, so Newton steps from o1 = 0 throw them far off and the iteration fails.
+* o1 and the folded branches are high impedance, and Newton steps from zero
+* throw them far off, so the iteration fails without these.
 .nodeset v(xdut.o1)={vdd-1.5} v(xdut.xamp.f1)={vdd-0.33} v(xdut.xamp.f2)={vdd-0.33} v(xdut.xamp.fr)={vdd-0.33} v(xdut.xamp.pc)={vdd-1.4}
 .nodeset v(xdut.xamp.d)=1.25 v(xdut.xamp.dl)=0.9 v(xdut.xamp.b1)=0.4 v(xdut.xamp.b2)=0.4 v(xdut.xamp.s5)={vdd-0.04}
 .nodeset v(xdut.xamp.s1)={vdd-1.95} v(xdut.xamp.s2)={vdd-1.95} v(xdut.xamp.tail)={vdd-2.1} v(xdut.xamp.nb)=0.79

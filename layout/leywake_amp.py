@@ -44,7 +44,7 @@ CLAMP_SINK = {"w": "0.4u", "l": "2u", "ng": 1}
 SINK = {"w": "12u", "l": "2u", "ng": 6}
 VBG_OFF = {"w": "2u", "l": "1u", "ng": 1}
 
-# rppd and the Miller capacitor
+# rppd and the compensation capacitor
 # A bent resistor's l is one leg. The legs are sized for the kit's model, which adds
 # 2 weff / 1.85 + ps for each bend, so that they simulate as 128, 115 and 577 um.
 # Magic's count is 0.4 to 0.7% longer, inside the 1% that LVS allows.
@@ -53,7 +53,7 @@ FOLD = {"w": "1u", "l": "63.365u", "b": 1}
 FOLD_DUMMY = {"w": "1u", "l": "63.365u", "b": 0}
 CASCODE_BIAS = {"w": "0.5u", "l": "57.135u", "b": 1}
 DROP = {"w": "0.5u", "l": "57.045u", "b": 9}
-MILLER = {"w": "48u", "l": "48u"}
+COMPENSATION = {"w": "48u", "l": "48u"}
 
 # degeneration bars from the top as (left, right) nets: 1a 2a 2b 1b 1c 2c 2d 1d between dummies
 BARS = [("AVSS", "AVSS"), ("s1a", "s1"), ("s2a", "s2"), ("s2a", "s2b"), ("s1a", "s1b"),
@@ -69,7 +69,7 @@ STAGE_Y = 47.6
 ROW_Y = 54.4
 RESISTOR_HEAD = 72.0
 BIAS_X, BIAS_Y = 95.0, 2.8
-MILLER_X, MILLER_Y = 96.6, 10.5
+CAP_X, CAP_Y = 96.6, 10.5
 MIRROR_MIDDLE, MIRROR_GAP = 112.0, 1.4
 # The NMOS cascodes' gate bar lies level with rx's head, so d is one straight line.
 MIRROR_Y, CASCODE_Y = 63.6, 76.71
@@ -521,11 +521,11 @@ def bias(d):
         d.via(riser, y, M2, M3)
         d.to_track(net, riser, y)
 
-    # Lift vbg to its track and the Miller capacitor's bottom plate
+    # Lift vbg to its track and the compensation capacitor's bottom plate
     riser = sink.x(3)
     d.via(riser, drains, M2, M3)
-    d.vwire(M3, riser, drains, MILLER_Y + 0.2)
-    d.via(riser, MILLER_Y + 0.2, M3, M5)
+    d.vwire(M3, riser, drains, CAP_Y + 0.2)
+    d.via(riser, CAP_Y + 0.2, M3, M5)
     d.via(riser, enb + 2.9, M2, M3)
     d.to_track("vbg", riser, enb + 2.9)
 
@@ -575,16 +575,16 @@ def mirror(d):
 
 
 def compensation(d, b1):
-    """Miller capacitor from b1 on its top plate to vbg on its bottom plate."""
-    d.pcell("cmim", MILLER, db.DCplxTrans(1, 0, False, MILLER_X, MILLER_Y))
+    """Compensation capacitor from b1 on its top plate to vbg on its bottom plate."""
+    d.pcell("cmim", COMPENSATION, db.DCplxTrans(1, 0, False, CAP_X, CAP_Y))
 
     # Take b1 down from the mirror onto the top plate
-    landing = MILLER_Y + 49.8
+    landing = CAP_Y + 49.8
     d.metal(M1, b1 - 0.08, MIRROR_Y - 0.5, b1 + 0.08, MIRROR_Y)
     d.via(b1, MIRROR_Y - 0.5, M1, M3)
     d.vwire(M3, b1, MIRROR_Y - 0.5, landing)
     d.via(b1, landing, M3, TM1)
-    d.metal(TM1, b1 - 0.82, MILLER_Y + 46.0, b1 + 0.82, landing)
+    d.metal(TM1, b1 - 0.82, CAP_Y + 46.0, b1 + 0.82, landing)
 
 
 def main(path):
