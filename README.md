@@ -50,9 +50,10 @@ signoff/leywake.toml wake burst off trim psrr loop loop_boost startup supply ope
 December 2026. Every bench runs at the mid trim code at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs
 passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the worst column gives the worst of the three.
 The sign-off writes its own table to `build/signoff/leywake/spec/table.md`, where it calls every figure of a
-configuration of kind models "on the schematic", although the three drawn blocks are extracted there. That CI
-run, `.ci/run` with an empty HOME on 8 cores while a 3-core schematic simulation shared the machine, took 15
-min 57 s and 78 CPU minutes.
+configuration of kind models "on the schematic", although the three drawn blocks are extracted there. The last
+CI run, `.ci/run` on a clean clone with an empty HOME at commit e403411, which differs from 29ca819 only in
+comments, a row's description and a renamed constant of a layout script with unchanged geometry, took 12 min
+6 s and 72 CPU minutes on 8 cores, and its table equals that of 29ca819.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
 |---|---|---|---|---|---|---|
@@ -132,8 +133,8 @@ READY rises once BOOST is low and the count from the synchronised release of EN 
 largest of READY_CYCLES, BOOST_CYCLES + 2 and 48. The fixed 48 cycles (4.8 us at 10 MHz) cover the slowest
 settling that the wake-up limit allows, so no pin setting raises READY before VREF is within 1 mV. With the
 synchroniser, READY comes 50 to 51 cycles after the later of EN and ALIVE, which the wake bench shows as
-5.5 us after EN at tt and 5.8 us at slow_cold, on the schematic and extracted alike (the runs of the
-results table).
+6.4 us after EN at tt on the schematic and 6.6 us extracted, and 7.3 us at slow_cold on both (the runs of
+the results table).
 
 Lower EN before you remove DVDD. The up shifters draw no static current, so they cannot tell that DVDD has
 gone, and an input that was high when DVDD was removed stays high on the AVDD side. At power-up with DVDD
