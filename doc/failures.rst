@@ -253,9 +253,16 @@ Temperature coefficients of the mismatch samples (open)
    development sign-off run before the alive gate gained two devices and so moved every later draw, and 33.5
    ppm/C before the redesign. The untrimmed sigma is 1.02 % (0.91 % before). A sample far from the mid code needs several trim steps, and each
    step tilts the temperature coefficient by about 10 ppm/C, so the spread of the coefficient follows the
-   amplifier's offset. On the schematic the worst of the same 30 samples is 42.6 ppm/C. One attempt, 60
-   kOhm in the sources of the NMOS mirror, gave 47.7 ppm/C on the schematic and was not kept. Wider folding
-   resistors and a longer mirror are the next steps.
+   amplifier's offset. On the schematic the worst of the same 30 samples is 42.6 ppm/C. Three attempts were
+   made on the schematic, each with the same 30 draws of the trim bench at tt (the circuit as landed reads
+   40.9 ppm/C and a sigma of 0.71 % there, because every change of the netlist moves the draws):
+
+   * 60 kOhm in the sources of the NMOS mirror: 47.7 ppm/C (on the draws of an earlier netlist, against
+     42.6 ppm/C without it). Not kept.
+   * Folding resistors twice as wide and twice as long (same value, four times the area): 41.1 ppm/C and a
+     sigma of 0.72 %. Not kept.
+   * The NMOS mirror xm3/xm4 at 20 by 16 um instead of 10 by 8 um: 26.4 ppm/C and a sigma of 0.67 %. This
+     one mends the row on the schematic, and it waits for the amplifier's layout to be drawn again.
 
 Buffer and boost
 ----------------
