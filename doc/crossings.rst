@@ -317,12 +317,12 @@ Mismatch samples on every start-up case
 ---------------------------------------
 
 CI runs the start-up's ten mismatch samples only on the two cases that decide them, EN raised after the ramp
-and EN high through the 1 ms ramp (the startup_slow_ramp bench). ``make samples`` runs the whole startup
-bench on the same ten samples at tt and 2.7 V, with the three blocks extracted, through
-``crossings/samples.toml``, which CI never reads. It was not run again after the redesign of the start-up;
-the sign-off's own ten samples on the two deciding cases are in the README's results table. The run reported
-here was made on 26 December 2026 from 13:03 to 13:09 UTC on the circuits and benches of commit 85df98b, and every one of its eleven runs gave its
-figures.
+and EN high through the 1 ms ramp (the startup_slow_ramp bench). ``make samples`` runs the whole startup bench
+on the same ten samples at tt and 2.7 V, with the three blocks extracted, through ``crossings/samples.toml``,
+which CI never reads. It was not run again after the redesign of the start-up; the sign-off's own ten samples
+on the two deciding cases are in the README's results table. The run reported here was made on 26 December
+2026 from 13:03 to 13:09 UTC on the circuits and benches of commit 85df98b, and every one of its eleven runs
+gave its figures.
 
 .. list-table::
    :header-rows: 1

@@ -159,7 +159,7 @@ the schematics (see the crossings document).
      - Mended with the redesign. One earlier attempt, Ir's mirror device at twice its length, met 45.6 dB but
        lifted VREF on the 4 us ramp (see the design failures). With every device on pb twice as wide and half
        as long (RD-6) the DC figure is 56.1 dB there, and with the amplifier folded and compensated into its
-       cascode the rejection at 100 kHz is 43 to 49 dB (sign-off run).
+       cascode the rejection at 100 kHz is 41 to 46 dB (sign-off run).
      - psrr bench (``psrr_dc``, the project's own row ``psrr_dc_slow_hot``, ``psrr_100k_db`` printed)
    * - RC-4
      - The static benches need 3000 Newton steps, fail gmin and source stepping at some corners, and fall back
@@ -179,8 +179,8 @@ the schematics (see the crossings document).
        1.43 V during a wake at typical.
      - high
      - Every start-up aid moved into the start-up block, whose redesign cut it from 56 transistors to 25, with
-       no latch and no ramp detector. The amplifier keeps a limiter in M5's source and a clamp that keeps M5 above 3
-       uA, both parts of its output stage. vbg peaks at 1.47 V in the start-up cases (sign-off run).
+       no latch and no ramp detector. The amplifier keeps a limiter in M5's source and a clamp that keeps M5
+       above 3 uA, both parts of its output stage. vbg peaks at 1.47 V in the start-up cases (sign-off run).
      - startup bench (``startup``, ``vbg_peak_v`` printed), loop bench (``phase_margin_core``)
    * - RC-6
      - An AVDD step from 2.7 to 3.6 V in 100 ns lifts vbg to 1.85 V and VREF to 1.50 V, and ramps between 1.2
@@ -272,7 +272,9 @@ blocks extracted, on the circuits of the commit that lands the redesign.
      - Mended. The comparator has no latch, its decision node starts high on every AVDD ramp and every en
        rise, and a seed current of about 1 uA keeps it deciding while the loop is dead, so ALIVE follows the
        core and every loss of the core kicks again. ALIVE rises 0.2 to 0.5 us after the core is up and
-       falls at once, so the 200 ns drop of n2 that the kick itself causes does not reach the sequencer.
+       falls at once, to keep the 200 ns drop of n2 that the kick itself causes from the sequencer. That
+       holds at tt, slow_cold and fast_hot, but in the wake at tt and 3.6 V ALIVE still rises early and the
+       boost ends with VREF at 0.13 V (sign-off run; listed in ``signoff/pending`` as ``wakeup_loss``).
      - startup bench, the case ``dip`` (AVDD from the corner's supply to 0.8 V for 20 us and back over 50 us,
        timed from AVDD back at 2.7 V), with ``alive_wrong_us`` printed
    * - RD-5

@@ -163,6 +163,23 @@ Compensation that slewed vbg at 0.3 V/us
    Cc at 3.5 pF the burst bench reads 0.079 mV at tt and 0.055 mV at fast_hot, and the core's phase margin
    rose from 50 to 83 deg (development runs).
 
+Buffer margin with the first folded amplifier
+   With the first folded amplifier (1 uA branches, Cc 3.5 pF into the cascode's source) the reference loop
+   crossed over near 3.5 MHz, close to the buffer loop, and the buffer's phase margin fell from 58 to 45.3
+   deg at fast_hot (loop bench, schematic). A capacitor on o1 brought it back, and the later design needs
+   none: with 5 uA branches and the limiter the buffer reads 61.0 deg at fast_hot extracted.
+
+Node sets that lost the operating point
+   Halving the length of every device on pb moved pb from 1.2 V to about 0.9 V below AVDD, and with the old
+   node sets the psrr and loop benches fell back to a transient operating point at every corner. The node
+   sets now follow the new levels of pb, o1, the folded branches and the start-up's nodes.
+
+Power-down current through the folded branch
+   After a wake, with EN low again, pc held its working level for milliseconds at -40 C, the PMOS cascodes
+   stayed on and the mirror carried the folded branch's current from o1, which xmoff holds at AVDD: 159 nA
+   at slow_cold after 1 ms (off bench, schematic, development run). A PMOS now holds pc at AVDD while en is
+   low, and the figure fell to 11.6 nA there.
+
 A capacitor on vbg
    A 2 pF capacitor from vbg to AVSS, added to slow vbg's fall after an overshoot, cut the core's phase
    margin to 25 to 31 deg (loop bench, three corners, schematic) and was removed.
@@ -251,9 +268,10 @@ Temperature coefficients of the mismatch samples (open)
    With the redesigned amplifier extracted, the worst of the 30 mismatch samples at tt trims to 62.9 ppm/C
    (sample 20, CI run of the README's results table) against the project's 50 ppm/C, 56.5 ppm/C in a
    development sign-off run before the alive gate gained two devices and so moved every later draw, and 33.5
-   ppm/C before the redesign. The untrimmed sigma is 1.02 % (0.91 % before). A sample far from the mid code needs several trim steps, and each
-   step tilts the temperature coefficient by about 10 ppm/C, so the spread of the coefficient follows the
-   amplifier's offset. On the schematic the worst of the same 30 samples is 42.6 ppm/C. Three attempts were
+   ppm/C before the redesign. The untrimmed sigma is 1.02 % (0.91 % before). A sample far from the mid code
+   needs several trim steps, and each step tilts the temperature coefficient by about 10 ppm/C, so the spread
+   of the coefficient follows the offsets. On the schematic the worst of 30 samples was 42.6 ppm/C before the
+   alive gate changed the draws. Three attempts were
    made on the schematic, each with the same 30 draws of the trim bench at tt (the circuit as landed reads
    40.9 ppm/C and a sigma of 0.71 % there, because every change of the netlist moves the draws):
 
@@ -307,7 +325,8 @@ DC supply rejection at slow and hot
    against the project's 1.6 V (development runs of all benches, schematic and extracted). It was not
    kept. The redesign mended it (see the design review, RD-6): every device on pb is now twice as wide and
    half as long, and the row reads 56.1 dB with the blocks extracted. With the amplifier folded and
-   compensated into its cascode, the rejection at 100 kHz rose from 15 to 20 dB to 43 to 49 dB.
+   compensated into its cascode, the rejection at 100 kHz rose from 15 to 20 dB to 43 to 49 dB on the
+   schematic and 41 to 46 dB extracted (runs of the README's results table).
 
 Level shifters
 --------------

@@ -98,18 +98,20 @@ each of them (`layout/no_selfheat.py`), as the schematic has. The review of the 
 unit heats by about 3 mK there, which moves VREF by about 40 uV. The DC figures are the same on the schematic
 and extracted, because the extraction adds only capacitance.
 
-Four rows are open. The start-up is slow at 2.7 V: at slow_cold the case with EN raised again after 1 us
-takes 2.76 us extracted (2.00 us on the schematic), and at tt and 2.7 V the ten mismatch samples take 2.05 to
-2.17 us, against 2 us. The seed current that runs the core monitor and pulls the amplifier's output down comes
-from a long PMOS with AVDD on its gate, so it is smallest at 2.7 V and -40 C, and the loop rises slowly until
-the core conducts. The same case misses in the start-up's own configuration (2.22 us). The worst of the 30
+Four rows are open. The start-up is slow at 2.7 V: at slow_cold the case with EN raised again after 1 us takes
+2.76 us extracted (2.00 us on the schematic), and at tt and 2.7 V the ten mismatch samples take 2.05 to 2.17
+us, against 2 us. The seed current that runs the core monitor and pulls the amplifier's output down comes from
+a long PMOS with AVDD on its gate, so it is smallest at 2.7 V and -40 C, and the loop rises slowly until the
+core conducts. The same case misses in the start-up's own configuration (2.22 us). The worst of the 30
 mismatch samples trims to 62.9 ppm/C against the project's 50 ppm/C, because a sample far from the mid code
 needs several trim steps and each tilts the coefficient. The redesign also cost wake-up time: 3.74 us worst
-extracted, where the first drawn circuit took 3.12 us. The loop's second stable low state, the kick that ended
-on the bias current, the start-up that did not re-arm after a dip, the overdrive on a 4 us ramp and the DC
-PSRR at ss, 2.7 V, 105 C are mended (see the design review). The stretch goal of a 2 us wake-up is missed at
-every corner, while the TC meets its 30 ppm/C stretch goal at the three corners. Every row that is not met,
-and every part that is not built yet, is listed in `signoff/pending`, which CI prints.
+extracted, where the first drawn circuit took 3.12 us, and in the wake at tt and 3.6 V ALIVE still rises
+early, so the boost ends with VREF at 0.13 V and the buffer charges the capacitor. The loop's second stable
+low state, the kick that ended on the bias current, the start-up that did not re-arm after a dip, the
+overdrive on a 4 us ramp and the DC PSRR at ss, 2.7 V, 105 C are mended (see the design review). The stretch
+goal of a 2 us wake-up is missed at every corner, while the TC meets its 30 ppm/C stretch goal at the three
+corners. Every row that is not met, and every part that is not built yet, is listed in `signoff/pending`,
+which CI prints.
 
 ## Ports
 
