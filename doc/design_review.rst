@@ -316,7 +316,7 @@ blocks extracted, on the circuits of the commit that lands the redesign.
        after the AVDD ramp, the time step may grow to 50 ns where it was held to 5 ns, the loop benches alter
        the probes' AC levels instead of parsing the circuit again, and the start-up's mismatch samples run the
        two cases that decide them (startup_slow_ramp bench). No bench has a time limit.
-     - the CI run named in the README's results table (12 min 6 s and 72 CPU minutes on 8 cores)
+     - the CI run named in the README's results table (13 min 60 s and 83 CPU minutes on 8 cores)
    * - RD-9
      - The README placed dummies among Q1 and Q2, DR-6's row claimed a re-arm on every AVDD power-up, the
        start-up's comment gave a sense trip of 70 to 80 % of vbg, the wake bench said vce1 covers the

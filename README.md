@@ -51,9 +51,9 @@ December 2026. Every bench runs at the mid trim code at tt (3.3 V, 27 C), slow_c
 passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the worst column gives the worst of the three.
 The sign-off writes its own table to `build/signoff/leywake/spec/table.md`, where it calls every figure of a
 configuration of kind models "on the schematic", although the three drawn blocks are extracted there. The last
-CI run, `.ci/run` on a clean clone with an empty HOME at commit e403411, which differs from 29ca819 only in
-comments, a row's description and a renamed constant of a layout script with unchanged geometry, took 12 min
-6 s and 72 CPU minutes on 8 cores, and its table equals that of 29ca819.
+CI run, `.ci/run` on a clean clone with an empty HOME at commit 34cd9af, which differs from 29ca819 only in
+comments, a row's description, documents and a renamed constant of a layout script with unchanged geometry,
+took 13 min 60 s and 83 CPU minutes on 8 cores, and its table equals that of 29ca819.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
 |---|---|---|---|---|---|---|
