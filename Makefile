@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/leywake_*.py))
 OWN_NETLISTS := build/extracted_own/leywake_core.spice
 
-.PHONY: all typical test pytest layout extracted rules pictures signoff crossings samples clean
+.PHONY: all typical test pytest layout extracted rules pictures flow flow-picture signoff crossings samples clean
 
 all: $(LIBRARY)
 
@@ -55,6 +55,14 @@ rules: $(LAYOUTS)
 # pictures of the drawn blocks for the documents
 pictures: $(LAYOUTS)
 	$(KLAYOUT_PYTHON) layout/pictures.py $(LAYOUTS)
+
+# the sequencer through the kit's stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
+
+# picture of the routed sequencer for the documents
+flow-picture: flow
+	$(KLAYOUT_PYTHON) flow/picture.py
 
 CONFIG_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 .PHONY: $(CONFIG_RUNS)

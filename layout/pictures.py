@@ -19,7 +19,7 @@ class PictureError(Exception):
     pass
 
 
-def picture(path, properties):
+def picture(path, properties, output=None, width=WIDTH, size_limit=SIZE_LIMIT):
     path = Path(path)
     if not path.is_file():
         raise PictureError(f"{path}: no such file")
@@ -46,18 +46,19 @@ def picture(path, properties):
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise PictureError(f"{path}: the top cell {tops[0].name} is empty")
     frame = box.enlarged(0.02 * max(box.width(), box.height()))
-    height = max(100, min(MAX_HEIGHT, round(WIDTH * frame.height() / frame.width())))
+    height = max(100, min(MAX_HEIGHT, round(width * frame.height() / frame.width())))
 
     # write the PNG and check its size
-    name = path.stem.removeprefix("leywake_")
-    output = DOC / f"layout_{name}.png"
-    view.save_image_with_options(str(output), WIDTH, height, 0, 0, 0, frame, False)
+    if output is None:
+        output = DOC / f"layout_{path.stem.removeprefix('leywake_')}.png"
+    output = Path(output)
+    view.save_image_with_options(str(output), width, height, 0, 0, 0, frame, False)
     if not output.is_file():
         raise PictureError(f"{output}: not written")
     size = output.stat().st_size
-    print(f"pictures: {tops[0].name} -> {output} ({WIDTH} x {height} px, {size // 1000} kB)", flush=True)
-    if size > SIZE_LIMIT:
-        raise PictureError(f"{output}: {size // 1000} kB, above {SIZE_LIMIT // 1000} kB")
+    print(f"pictures: {tops[0].name} -> {output} ({width} x {height} px, {size // 1000} kB)", flush=True)
+    if size > size_limit:
+        raise PictureError(f"{output}: {size // 1000} kB, above {size_limit // 1000} kB")
 
 
 def main(paths):
