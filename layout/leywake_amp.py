@@ -34,7 +34,7 @@ O1_OFF = {"w": "0.5u", "l": "1u", "ng": 1}
 PC_OFF = {"w": "0.5u", "l": "1u", "ng": 1}
 
 # NMOS
-MIRROR = {"w": "10u", "l": "8u", "ng": 1}
+MIRROR = {"w": "10u", "l": "16u", "ng": 1}
 MIRROR_CASCODE = {"w": "10u", "l": "2u", "ng": 1}
 TAIL = {"w": "8u", "l": "2u", "ng": 4}
 DIODE = {"w": "2u", "l": "2u", "ng": 1}
@@ -70,9 +70,8 @@ ROW_Y = 54.4
 RESISTOR_HEAD = 72.0
 BIAS_X, BIAS_Y = 95.0, 2.8
 CAP_X, CAP_Y = 96.6, 10.5
-MIRROR_MIDDLE, MIRROR_GAP = 112.0, 1.4
-# The NMOS cascodes' gate bar lies level with rx's head, so d is one straight line.
-MIRROR_Y, CASCODE_Y = 63.6, 76.71
+MIRROR_X, MIRROR_GAP = 97.6, 1.4
+MIRROR_Y, UPPER_Y = 63.6, 80.7
 TOP = 97.66
 
 # wiring
@@ -533,45 +532,66 @@ def bias(d):
 
 
 def mirror(d):
-    """NMOS mirror pair with its cascode pair straight above, between two ptap strips."""
+    """NMOS mirror in four units crossed over two rows, its cascodes in a column beside it, over a ptap strip."""
     d.tie("ptap1", 96.0, 61.6, WIDTH - 0.6, 62.6)
     d.to_track("AVSS", 96.0, 62.1, level=M1)
 
-    # Place both pairs about one centre line
-    half = MIRROR_GAP / 2
-    mirror3 = Mos(d, "nmosHV", MIRROR, MIRROR_MIDDLE - half - 8.68, MIRROR_Y)
-    mirror4 = Mos(d, "nmosHV", MIRROR, MIRROR_MIDDLE + half, MIRROR_Y)
-    cascode1 = Mos(d, "nmosHV", MIRROR_CASCODE, MIRROR_MIDDLE - half - 2.68, CASCODE_Y)
-    cascode2 = Mos(d, "nmosHV", MIRROR_CASCODE, MIRROR_MIDDLE + half, CASCODE_Y)
-    for device in (mirror3, mirror4, cascode1, cascode2):
+    # Place M3 and M4 as A B over B A behind the cascodes, the upper row flipped
+    # Each device has one unit in each row and each column, so both see the same
+    # neighbours and the mirror needs no dummies.
+    lower = place_row(d, "nmosHV", [MIRROR_CASCODE, MIRROR, MIRROR], MIRROR_X, MIRROR_Y, MIRROR_GAP)
+    upper = place_row(d, "nmosHV", [MIRROR_CASCODE, MIRROR, MIRROR], MIRROR_X, UPPER_Y, MIRROR_GAP, flip=True)
+    cascode1, a_lower, b_lower = lower
+    cascode2, b_upper, a_upper = upper
+    for device in lower + upper:
         device.strap()
-    mirror3.lead(0, 62.1, via=False)
-    mirror4.lead(1, 62.1, via=False)
 
-    # Run b1 and b2 up to the cascodes
-    for device, index in ((mirror3, 1), (mirror4, 0)):
-        x = device.x(index)
-        d.metal(M1, x - 0.08, device.active.top, x + 0.08, CASCODE_Y)
+    # Lines between the rows' gate bars
+    names = ("b2", "b1", "b2 upper", "o1", "d", "dl")
+    lines = {name: cascode1.bar[2] + 0.9 * (k + 1) for k, name in enumerate(names)}
 
-    # Join the mirror's gates on Metal2, because b1 and b2 rise between them on Metal1
-    bar = mirror3.bar[2]
-    for device in (mirror3, mirror4):
-        d.via(device.middle(), bar, M1, M2)
-    d.to_track("dl", mirror4.middle(), bar)
-    cascode2.lead(1, bar, via=False)
+    # Tie the outer strips to the ptap strip, the upper row's through the lower row's
+    a_lower.lead(0, 62.1, via=False)
+    b_lower.lead(1, 62.1, via=False)
+    for x in (a_lower.x(0), b_lower.x(1)):
+        d.metal(M1, x - 0.08, a_lower.active.top, x + 0.08, a_upper.active.bottom)
 
-    # Feed o1 and d to the cascodes
-    o1 = bar + 1.3
-    cascode1.lead(0, o1)
-    d.to_track("o1", cascode1.x(0), o1)
-    join_bars(d, cascode1, cascode2)
-    for device in (cascode1, cascode2):
-        d.via(device.middle(), device.bar[2], M1, M2)
-    d.to_track("d", cascode2.middle(), cascode1.bar[2])
+    # Join the four gates on dl, crossing the drains on Metal2
+    for bottom, top in ((a_lower, b_upper), (b_lower, a_upper)):
+        middle = bottom.middle()
+        d.metal(M1, middle - 0.15, bottom.bar[2], middle + 0.15, top.bar[2])
+        d.via(middle, lines["dl"], M1, M2)
+    cascode2.lead(0, lines["dl"])
+    d.to_track("dl", b_lower.middle(), lines["dl"])
 
-    d.box(THICK_OXIDE, mirror3.active.left - 0.62, MIRROR_Y - 0.62, mirror4.active.right + 0.62,
-          cascode1.active.top + 0.62)
-    return mirror3.x(1)
+    # Collect b1 from both M3 units into Mk1's source
+    inner_a, inner_b = a_lower.x(1), b_lower.x(0)
+    a_lower.lead(1, lines["b1"])
+    a_upper.lead(0, lines["b1"])
+    cascode1.lead(1, lines["b1"])
+    d.hwire(M2, cascode1.x(1), inner_b, lines["b1"])
+
+    # Collect b2 into Mk2's source, stepping over b1 on Metal3 between the inner drains
+    step = (inner_a + inner_b) / 2
+    b_lower.lead(0, lines["b2"])
+    d.hwire(M2, inner_b, step, lines["b2"])
+    b_upper.lead(1, lines["b2 upper"])
+    cascode2.lead(1, lines["b2 upper"])
+    d.hwire(M2, cascode2.x(1), step, lines["b2 upper"])
+    for y in (lines["b2"], lines["b2 upper"]):
+        d.via(step, y, M2, M3)
+    d.vwire(M3, step, lines["b2"], lines["b2 upper"])
+
+    # Bias the cascodes from d and run o1 out
+    middle = cascode1.middle()
+    d.metal(M1, middle - 0.15, cascode1.bar[2], middle + 0.15, cascode2.bar[2])
+    d.via(middle, lines["d"], M1, M2)
+    d.to_track("d", middle, lines["d"])
+    cascode1.lead(0, lines["o1"])
+    d.to_track("o1", cascode1.x(0), lines["o1"])
+
+    d.box(THICK_OXIDE, MIRROR_X - 0.62, MIRROR_Y - 0.62, b_lower.active.right + 0.62, a_upper.active.top + 0.62)
+    return inner_a
 
 
 def compensation(d, b1):
