@@ -20,6 +20,7 @@ op
 let g_headroom_v = v(avdd) - v(xdut.g)
 let vref_v = v(vref)
 ac dec 10 1 10meg
+wrdata psrr.txt vdb(vref)
 meas ac gain_dc_db find vdb(vref) at=1
 meas ac gain_100k_db find vdb(vref) at=100k
 let psrr_dc_db = -gain_dc_db

@@ -33,6 +33,7 @@ let tc_ppm = 0
 let vrefs = vector(16)
 let vbgs = vector(16)
 dc vcode 8 15 1
+wrdata trim_codes_up.txt v(vref)
 let step = 0
 while step < 8
   let vrefs[8 + step] = v(vref)[step]
@@ -40,6 +41,7 @@ while step < 8
   let step = step + 1
 end
 dc vcode 8 0 -1
+wrdata trim_codes_down.txt v(vref)
 let step = 0
 while step < 9
   let vrefs[8 - step] = v(vref)[step]
@@ -67,9 +69,11 @@ let vbg_v = vbgs[best]
 * above 7 C near -40 C, can lose the operating point.
 alter vcode dc = $&best
 dc temp 27 -40 -6.7
+wrdata trim_cold.txt v(vref)
 let top = maximum(v(vref))
 let bottom = minimum(v(vref))
 dc temp 27 105 6.5
+wrdata trim_hot.txt v(vref)
 if maximum(v(vref)) > top
   let top = maximum(v(vref))
 end

@@ -60,7 +60,9 @@ Findings of the first review
      - READY follows EN alone, so it rises with VREF at zero during a slow ramp or during the boost.
      - high
      - The sequencer waits for EN and alive, and READY needs BOOST low and a minimum count.
-     - wake bench (``vref_ready_v``, ``vref_after_ready_mv``); the sequencer's own bench is not built yet
+     - wake bench (``vref_ready_v``, ``vref_after_ready_mv``); sequencer bench around the model
+       (``sequencer_bench``), with EN falling during the boost, EN glitches shorter than a clock, alive late and
+       CLK stopped while EN is low
    * - DR-8
      - The startup row timed from EN, which never rises when EN is high through the ramp.
      - high
@@ -71,7 +73,8 @@ Findings of the first review
      - high
      - CLK may stop while EN is low, the figure is the AVDD current plus the shifters' DVDD current, and the
        sequencer's cells are supplied apart.
-     - off bench (``idd_off``) at fast_hot; the datasheet's line for the sequencer's leakage is not written yet
+     - off bench (``idd_off``) at fast_hot; flow bench (``sequencer_leakage_slow_nw``, from the kit's Liberty
+       data for the cells that the flow placed, given apart in the datasheet)
    * - DR-10
      - A 1 and 8 transistor pair gives 2.2 % sigma at VREF, beyond the trim range.
      - high
@@ -214,8 +217,11 @@ the schematics (see the crossings document).
      - The counts are in CLK cycles and no CLK range is stated; at 40 MHz the boost lasts 0.3 us and READY
        comes about 1.3 us after alive, before VREF has settled at slow_cold (worked by hand).
      - medium
-     - Not mended yet: the CLK range and a READY floor that holds in time come with the sequencer's bench.
-     - none yet; listed in ``signoff/pending`` (``rc10_clk_range``)
+     - CLK is allowed from 1 to 10 MHz (README, port table). READY comes at least 50 cycles after EN, which
+       is 5 us at 10 MHz, the wake-up limit, so the floor holds in time at every allowed clock.
+     - sequencer bench (``sequencer_bench``): a reference at the slow end of the specification's rows around
+       the sequencer, with the fastest and the slowest allowed CLK, both counts at 0 and at their maximum,
+       READY_CYCLES below BOOST_CYCLES and alive late
 
 Review of the drawn blocks
 --------------------------

@@ -261,10 +261,51 @@ Start-up at 2.7 V (open)
      2.04 us.
    * g kicked through 300 kOhm instead of through a follower on pb: 2.02 us, which the design keeps.
 
+   A later look at the internal nodes in that case (slow_cold, schematic) found why the first rise falls
+   back. The kick lifts vbg through Mr to about 0.8 V before the amplifier has any bias, because pb and nb
+   come up with g only after about 0.45 us and pc then needs about 0.2 us more to reach its working level.
+   While the NMOS mirror has no gate voltage, nothing holds b1, so Cc carries it up with vbg. When the mirror
+   is biased, b1 falls back to about 0.3 V within 0.1 us and pulls vbg down through Cc by about 0.5 V, to
+   where the core does not conduct at -40 C. M5 at its limiter then charges vbg against M6 at about
+   0.5 V/us. Five more attempts on the same case, none kept:
+
+   * The kick through 150 and 100 kOhm instead of 300 kOhm: 1.95 and 1.80 us. At 3.6 V the kick grows by
+     the same factor, and the extracted case is 0.5 to 0.8 us slower than the schematic.
+   * M5's limiter twice as wide: 1.92 us. M6 at half its width: 1.83 us, with vbg 7 mV higher.
+   * b1 held at AVSS while the core is low: the first rise no longer falls back, but Cc then loads vbg and
+     the rise is slower, so the case takes about 2.3 us (a run cut at 2.5 us after EN) and vbg overshoots
+     to 1.63 V on release.
+   * pc left free while EN is low, so that the mirror is biased sooner: 2.02 us.
+
+   With the NMOS mirror at 20 by 16 um (see the next entry), its gates take about 0.1 us longer to charge,
+   and the case with EN raised after the ramp takes 2.81 us extracted at slow_cold (2.53 us before), the
+   worst case of the bench 3.02 us. Three more attempts on b1, each added to the extracted circuit in that
+   case and none kept:
+
+   * A capacitor from b1 to AVSS, so that Cc and it divide vbg's rise: 2.21, 1.73 and 2.73 us with 3.5, 7
+     and 10 pF, but the loop then rings after the core is up, at 10 pF with a period of about 1 us, because
+     the capacitor puts a pole on the compensation's return path.
+   * Diodes from b1 to b2 or to the mirror's gates: large enough to hold b1, they give the loop a second
+     stable state at vbg 0.65 to 0.68 V.
+   * A seed of about 0.5 uA into the amplifier's NMOS bias, so that it runs before pb: M6 then holds vbg at
+     0.07 V against the kick and the loop stays dead.
+   * The folded branches switched off from AVDD while EN is low, with pc held at AVSS instead of AVDD, so
+     that the mirror is biased at once when EN rises (schematic): 2.58 us. The mirror's nodes then float
+     during power-down, and b1 still rises with vbg.
+
+   * A sink of 1.2 or 0.4 times the seed on o1, so that M5 turns on more slowly (schematic): the core was
+     still not up 2.8 us after EN.
+
+   The fold-switch attempt shows the cause more generally. b1 can sink no more than the mirror's 6 uA, so whenever
+   vbg rises faster than that current over Cc (about 1.7 V/us), b1 leaves its working point and rises with
+   vbg, and it pulls vbg back down when the rise stops. During the start-up vbg rises at 3 to 5 V/us once pb
+   enables M5's limiter with o1 already pulled down. A start-up that holds vbg's slew below about 1.5 V/us
+   until the core conducts, or a mirror current that follows the slew, is the next step.
+
    The row stays in the pending list. A seed that does not fall with AVDD and temperature, for example from
    a resistor across a gate voltage, is the next step.
 
-Temperature coefficients of the mismatch samples (open)
+Temperature coefficients of the mismatch samples
    With the redesigned amplifier extracted, the worst of the 30 mismatch samples at tt trims to 62.9 ppm/C
    (sample 20, CI run of the README's results table) against the project's 50 ppm/C, 56.5 ppm/C in a
    development sign-off run before the alive gate gained two devices and so moved every later draw, and 33.5
@@ -280,7 +321,12 @@ Temperature coefficients of the mismatch samples (open)
    * Folding resistors twice as wide and twice as long (same value, four times the area): 41.1 ppm/C and a
      sigma of 0.72 %. Not kept.
    * The NMOS mirror xm3/xm4 at 20 by 16 um instead of 10 by 8 um: 26.4 ppm/C and a sigma of 0.67 %. This
-     one mends the row on the schematic, and it waits for the amplifier's layout to be drawn again.
+     one mends the row on the schematic, and the design keeps it.
+
+   The amplifier's layout was drawn again with the mirror as four units of 10 by 16 um, crossed as A B over
+   B A. With the three blocks extracted, the worst of the 30 samples then trims to 38.4 ppm/C (sample 3,
+   development run of the trim bench at tt with 30 samples), the untrimmed sigma is 0.895 %, and every
+   sample is within 0.19 % of 1.2 V after trim.
 
 Buffer and boost
 ----------------

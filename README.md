@@ -120,7 +120,7 @@ which CI prints.
 | AVDD, AVSS | supply | 2.7 to 3.6 V | analog supply and ground |
 | DVDD | supply | 1.08 to 1.32 V | logic side of the level shifters |
 | EN | input | DVDD | high wakes the reference, low powers it down and resets the sequencer |
-| CLK | input | DVDD | sequencer clock, 10 MHz nominal, may stop while EN is low |
+| CLK | input | DVDD | sequencer clock, 1 to 10 MHz (10 MHz nominal), may stop while EN is low |
 | BOOST_CYCLES[3:0] | static input | DVDD | longest boost in CLK cycles, 0 disables the boost (default 8) |
 | READY_CYCLES[5:0] | static input | DVDD | CLK cycles from alive to READY (default 30) |
 | TRIM[3:0] | static input | DVDD | PTAT resistor trim, 1000 is the mid code |
@@ -132,9 +132,10 @@ ALIVE and VREF. The sequencer `leywake_sequencer` (rtl/leywake_sequencer.sv) sit
 logic domain, takes CLK, EN, ALIVE and the two counts, and drives BOOST and READY.
 
 READY rises once BOOST is low and the count from the synchronised release of EN and ALIVE reaches the
-largest of READY_CYCLES, BOOST_CYCLES + 2 and 48. The fixed 48 cycles (4.8 us at 10 MHz) cover the slowest
-settling that the wake-up limit allows, so no pin setting raises READY before VREF is within 1 mV. With the
-synchroniser, READY comes 50 to 51 cycles after the later of EN and ALIVE, which the wake bench shows as
+largest of READY_CYCLES, BOOST_CYCLES + 2 and 48. With the synchroniser's two cycles, READY therefore
+comes at least 50 cycles after EN, which is 5 us at the fastest CLK of 10 MHz. That is the wake-up limit, so
+no pin setting and no allowed clock raises READY before VREF is within 1 mV. A faster CLK is not allowed for
+this reason. With the synchroniser, READY comes 50 to 51 cycles after the later of EN and ALIVE, which the wake bench shows as
 6.4 us after EN at tt on the schematic and 6.6 us extracted, and 7.3 us at slow_cold on both (the runs of
 the results table).
 
