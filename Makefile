@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/leywake_*.py))
 OWN_NETLISTS := build/extracted_own/leywake_core.spice
 
-.PHONY: all typical test pytest layout extracted rules pictures signoff crossings samples clean
+.PHONY: all typical model test pytest layout extracted rules pictures signoff crossings samples clean
 
 all: $(LIBRARY)
 
@@ -26,6 +26,10 @@ $(LIBRARY): $(SOURCES) Makefile
 typical: $(LIBRARY) $(OWN_NETLISTS)
 	signoff sim signoff/leywake.toml wake --corner tt
 	signoff sim signoff/leywake.toml burst --corner tt
+
+# the model bench at typical: its block fits, the model against the whole circuit, long bursts
+model: $(LIBRARY) $(OWN_NETLISTS)
+	signoff sim signoff/leywake.toml model --corner tt
 
 # the four configurations run side by side, each line marked with its name
 test: pytest rules

@@ -14,16 +14,18 @@ class MeasureError(Exception):
 
 # Tables written by ngspice's wrdata
 
-def read_table(path):
+def read_table(path, scale="time"):
+    """Columns by name. A DC sweep's table has its sweep as the scale, for example temp-sweep. Lines that
+    begin with # are comments."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
     names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: the header is not 'time' and distinct names: {' '.join(lines[0])}")
+    if names[0] != scale or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: the header is not '{scale}' and distinct names: {' '.join(lines[0])}")
     columns = {name: [] for name in names}
     for number, words in enumerate(lines[1:], 2):
         if len(words) != len(names):
@@ -36,8 +38,8 @@ def read_table(path):
             if not math.isfinite(value):
                 raise MeasureError(f"{path}:{number}: {name} is {word}")
             columns[name].append(value)
-    time = columns["time"]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
+    time = columns[scale]
+    if scale == "time" and any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time runs backwards")
     return columns
 
