@@ -45,10 +45,10 @@ xrx d dl AVSS rppd w=0.5u l=115u
 xmk1 o1 d b1 AVSS sg13_hv_nmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
 xmk2 dl d b2 AVSS sg13_hv_nmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
 
-* Size the lower pair at 20 by 16 um
+* Size the lower pair at 14 by 11 um
 * Its mismatch sets the amplifier's offset, which tilts the trimmed temperature coefficient.
-xm3 b1 dl AVSS AVSS sg13_hv_nmos w=20u l=16u ng=2 ad=8p as=8p pd=41.6u ps=41.6u
-xm4 b2 dl AVSS AVSS sg13_hv_nmos w=20u l=16u ng=2 ad=8p as=8p pd=41.6u ps=41.6u
+xm3 b1 dl AVSS AVSS sg13_hv_nmos w=14u l=11u ng=2 ad=5.6p as=5.6p pd=29.6u ps=29.6u
+xm4 b2 dl AVSS AVSS sg13_hv_nmos w=14u l=11u ng=2 ad=5.6p as=5.6p pd=29.6u ps=29.6u
 
 * Drive vbg, 10 uA up and 12 uA down
 * At balance M5 and the 5 uA from Mr feed the sink and the 3 uA divider.

@@ -34,7 +34,7 @@ O1_OFF = {"w": "0.5u", "l": "1u", "ng": 1}
 PC_OFF = {"w": "0.5u", "l": "1u", "ng": 1}
 
 # NMOS
-MIRROR = {"w": "10u", "l": "16u", "ng": 1}
+MIRROR = {"w": "7u", "l": "11u", "ng": 1}
 MIRROR_CASCODE = {"w": "10u", "l": "2u", "ng": 1}
 TAIL = {"w": "8u", "l": "2u", "ng": 4}
 DIODE = {"w": "2u", "l": "2u", "ng": 1}
@@ -71,7 +71,7 @@ RESISTOR_HEAD = 72.0
 BIAS_X, BIAS_Y = 95.0, 2.8
 CAP_X, CAP_Y = 96.6, 10.5
 MIRROR_X, MIRROR_GAP = 97.6, 1.4
-MIRROR_Y, UPPER_Y = 63.6, 80.7
+MIRROR_Y, UNIT_Y, UPPER_Y = 63.6, 66.6, 80.7
 TOP = 97.66
 
 # wiring
@@ -538,10 +538,13 @@ def mirror(d):
 
     # Place M3 and M4 as A B over B A behind the cascodes, the upper row flipped
     # Each device has one unit in each row and each column, so both see the same
-    # neighbours and the mirror needs no dummies.
-    lower = place_row(d, "nmosHV", [MIRROR_CASCODE, MIRROR, MIRROR], MIRROR_X, MIRROR_Y, MIRROR_GAP)
+    # neighbours and the mirror needs no dummies. The lower units are shorter than
+    # Mk1 and sit at UNIT_Y, so that their gate bars line up with its own.
+    cascode1 = Mos(d, "nmosHV", MIRROR_CASCODE, MIRROR_X, MIRROR_Y)
+    a_lower, b_lower = place_row(d, "nmosHV", [MIRROR, MIRROR], cascode1.active.right + MIRROR_GAP, UNIT_Y,
+                                 MIRROR_GAP)
+    lower = [cascode1, a_lower, b_lower]
     upper = place_row(d, "nmosHV", [MIRROR_CASCODE, MIRROR, MIRROR], MIRROR_X, UPPER_Y, MIRROR_GAP, flip=True)
-    cascode1, a_lower, b_lower = lower
     cascode2, b_upper, a_upper = upper
     for device in lower + upper:
         device.strap()
@@ -590,7 +593,7 @@ def mirror(d):
     cascode1.lead(0, lines["o1"])
     d.to_track("o1", cascode1.x(0), lines["o1"])
 
-    d.box(THICK_OXIDE, MIRROR_X - 0.62, MIRROR_Y - 0.62, b_lower.active.right + 0.62, a_upper.active.top + 0.62)
+    d.box(THICK_OXIDE, MIRROR_X - 0.62, MIRROR_Y - 0.62, b_lower.active.right + 0.62, cascode2.active.top + 0.62)
     return inner_a
 
 
@@ -600,7 +603,7 @@ def compensation(d, b1):
 
     # Take b1 down from the mirror onto the top plate
     landing = CAP_Y + 49.8
-    d.metal(M1, b1 - 0.08, MIRROR_Y - 0.5, b1 + 0.08, MIRROR_Y)
+    d.metal(M1, b1 - 0.08, MIRROR_Y - 0.5, b1 + 0.08, UNIT_Y)
     d.via(b1, MIRROR_Y - 0.5, M1, M3)
     d.vwire(M3, b1, MIRROR_Y - 0.5, landing)
     d.via(b1, landing, M3, TM1)
