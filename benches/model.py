@@ -144,6 +144,10 @@ def main():
     place, _ = ngspice("buffer", environment, corner | levels)
     buffer = model_fit.buffer_parameters(read_table(place / "buffer.txt"), reference["vbg_level"], reference["slew_rate"])
 
+    # vbg's ring in a wake with the boost held on
+    place, _ = ngspice("settle", environment, corner)
+    settle = model_fit.settle_parameters(read_table(place / "settle.txt"))
+
     # charge drawn and a steady load on the whole circuit
     place, _ = ngspice("load", environment, corner)
     load = model_fit.load_parameters(read_table(place / "load.txt"), buffer["buffer_time_constant"])
@@ -168,7 +172,7 @@ def main():
     idd_off = model_fit.log_values(log, ["off_idd_a"])["off_idd_a"]
 
     # parameters
-    parameters = model_fit.model_parameters(reference, buffer, load, static, idd_off)
+    parameters = model_fit.model_parameters(reference, settle, buffer, load, static, idd_off)
     params = folder / "leywake.params"
     model_fit.write_parameters(params, parameters, f"Leywake model parameters at {environment['corner']}, "
                                                    "written by benches/model.py from its own block simulations")
@@ -208,6 +212,7 @@ def main():
     figures = dict(parameters)
     figures |= {
         "static_residual_mv": static["static_residual_mv"],
+        "settle_residual": settle["settle_residual"],
         "ring_residual": load["ring_residual"],
         "boost_end_block_v": buffer["boost_end_v"],
         "conversions": sum(BURSTS),

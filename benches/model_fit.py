@@ -145,7 +145,8 @@ def ringing_fit(time, values, start, final, fit_from, fit_to):
     from start, fitted to values - final from fit_from to fit_to.
 
     A coarse grid of rates and frequencies over three decades from 100 krad/s is refined twice around its best
-    point, and the amplitudes of each candidate come from linear least squares."""
+    point, and the amplitudes of each candidate come from linear least squares. A best point on the edge of the
+    coarse grid fails."""
     moments, levels = window(time, values, fit_from, fit_to)
     age = numpy.asarray(moments) - start
     level = numpy.asarray(levels) - final
@@ -164,7 +165,11 @@ def ringing_fit(time, values, start, final, fit_from, fit_to):
                     best = (error, rate, frequency, *amplitudes)
         return best
 
-    best = residuals(numpy.logspace(5, 8, 31), numpy.logspace(5, 8, 31))
+    rates = frequencies = numpy.logspace(5, 8, 31)
+    best = residuals(rates, frequencies)
+    if best[1] in (rates[0], rates[-1]) or best[2] in (frequencies[0], frequencies[-1]):
+        raise MeasureError(f"the best ring lies on the edge of the search (rate {best[1]:.3g}/s, "
+                           f"{best[2]:.3g} rad/s), so the signal is no damped ring")
     for spread in (1.26, 1.03):
         best = residuals(best[1] * numpy.linspace(1 / spread, spread, 21), best[2] * numpy.linspace(1 / spread, spread, 21))
     error, rate, frequency, cosine, sine = best
@@ -206,10 +211,13 @@ def alive_us(table):
 
 
 def boost_end_v(table):
-    """VREF as BOOST falls."""
+    """VREF as the last boost ends. ALIVE can fall back after its first rise and cut short the boost that it
+    started."""
     time, boost = column(table, "time"), column(table, "v(boost)")
-    t_boost = crossing(time, boost, max(boost) / 2, "rise")
-    return value_at(time, column(table, "v(vref)"), crossing(time, boost, max(boost) / 2, "fall", after=t_boost))
+    moments = rises(time, boost, max(boost) / 2)
+    if not moments:
+        raise MeasureError("BOOST never rises")
+    return value_at(time, column(table, "v(vref)"), crossing(time, boost, max(boost) / 2, "fall", after=moments[-1]))
 
 
 def clock(table):
@@ -224,9 +232,9 @@ def clock(table):
 
 # Block simulations
 
-def reference_parameters(table, vbg_nominal=1.2, tail=1e-6, settle_band=0.02, residual_limit=0.1):
+def reference_parameters(table, vbg_nominal=1.2, tail=1e-6):
     """From the reference's start-up with the boost held off: the delays, the buffer's slew from zero, the
-    supply currents, vbg's settling and the reference's settled nodes."""
+    supply currents and the reference's settled nodes."""
     time, en, vref = column(table, "time"), column(table, "v(en)"), column(table, "v(vref)")
     supply = [-(a + d) for a, d in zip(column(table, "i(vavdd)"), column(table, "i(vdvdd)"))]
     t_en = crossing(time, en, max(en) / 2, "rise")
@@ -239,18 +247,6 @@ def reference_parameters(table, vbg_nominal=1.2, tail=1e-6, settle_band=0.02, re
     if abs(levels["v(vref)"] - value_at(time, vref, end)) > BAND:
         raise MeasureError("VREF has not settled in the last microsecond of the run")
     slew_rate, ramp_start = ramp_fit(time, vref, 0.3 * levels["v(vref)"], 0.7 * levels["v(vref)"], t_en)
-
-    # vbg's ring from its first coming within 2 % of its final value
-    # The fit ends as VREF's slew from zero ends, because the buffer's overshoot then kicks vbg, and in a wake
-    # the boost has charged VREF long before.
-    vbg = column(table, "v(xdut.vbg)")
-    first = crossing(time, vbg, (1 - settle_band) * levels["v(xdut.vbg)"], "rise", after=t_en)
-    slewed = crossing(time, vref, (1 - settle_band) * levels["v(vref)"], "rise", after=t_en)
-    if slewed < first + 1e-6:
-        raise MeasureError("VREF's slew ends less than a microsecond after vbg comes up, too soon to fit vbg's ring")
-    ring = ringing_fit(time, vbg, first, levels["v(xdut.vbg)"], first, slewed)
-    if ring["residual"] > residual_limit:
-        raise MeasureError(f"vbg does not settle as a damped ring after its start-up (residual {ring['residual']:.3g})")
     return {
         "startup_delay": startup_delay,
         "core_delay": ramp_start - t_en,
@@ -262,6 +258,28 @@ def reference_parameters(table, vbg_nominal=1.2, tail=1e-6, settle_band=0.02, re
         "vbg_level": levels["v(xdut.vbg)"],
         "g_level": levels["v(xdut.g)"],
         "pb_level": levels["v(xdut.pb)"],
+    }
+
+
+def settle_parameters(table, vbg_nominal=1.2, tail=1e-6, settle_band=0.02, residual_limit=0.1):
+    """vbg's ring after its start-up, from a wake with the boost held on, fitted from its first coming within
+    settle_band of its final value until the last microsecond of the run.
+
+    The boost holds VREF a follower's overdrive below vbg from the start, so the buffer never slews VREF from
+    zero and its overshoot cannot kick vbg while it rings. The ring must die out within the run."""
+    time, en, vbg = column(table, "time"), column(table, "v(en)"), column(table, "v(xdut.vbg)")
+    t_en = crossing(time, en, max(en) / 2, "rise")
+    end = time[-1] - tail
+    final = mean_over(time, vbg, end, time[-1])
+    if abs(final - vbg_nominal) > 0.1 * vbg_nominal:
+        raise MeasureError(f"vbg ends at {final:.4g} V, so the reference did not start")
+    if abs(final - value_at(time, vbg, end)) > BAND / 10:
+        raise MeasureError("vbg still moves in the last microsecond of the run")
+    first = crossing(time, vbg, (1 - settle_band) * final, "rise", after=t_en)
+    ring = ringing_fit(time, vbg, first, final, first, end)
+    if ring["residual"] > residual_limit:
+        raise MeasureError(f"vbg does not settle as a damped ring after its start-up (residual {ring['residual']:.3g})")
+    return {
         "settle_delay": first - t_en,
         "settle_time_constant": 1 / ring["rate"],
         "settle_frequency": ring["frequency"] / (2 * math.pi),
@@ -402,10 +420,10 @@ def static_parameters(codes, sweeps, corner_temperature, supply_slope, supply):
     return figures
 
 
-def model_parameters(reference, buffer, load, static, idd_off):
+def model_parameters(reference, settle, buffer, load, static, idd_off):
     """Every parameter of the model, with the slew rates of the block simulations turned into currents."""
     capacitance = load["capacitance"]
-    parameters = {name: value for part in (reference, buffer, load, static) for name, value in part.items()
+    parameters = {name: value for part in (reference, settle, buffer, load, static) for name, value in part.items()
                   if name in PARAMETERS}
     parameters.update(
         buffer_source_current=reference["slew_rate"] * capacitance,

@@ -101,6 +101,13 @@ def test_ringing_fit_recovers_decay_and_frequency():
     assert ring["residual"] < 0.01
 
 
+def test_ringing_fit_refuses_a_plain_exponential():
+    time = [index * 5e-9 for index in range(800)]
+    values = [1.2 - 24e-3 * math.exp(-t / 300e-9) for t in time]
+    with pytest.raises(MeasureError):
+        model_fit.ringing_fit(time, values, 0.0, 1.2, 0.0, 3.9e-6)
+
+
 def trace_table(tmp_path, tau):
     names = ["time", "v(en)", "v(clk)", "v(alive)", "v(boost)", "v(ready)", "v(vref)"]
     rows = []
@@ -124,6 +131,15 @@ def test_wakeup_alive_boost_end_and_clock_from_a_trace(tmp_path, tau):
     assert period == pytest.approx(100e-9, rel=1e-3)
 
 
+def test_boost_end_skips_a_boost_cut_short(tmp_path):
+    table = trace_table(tmp_path, 300e-9)
+    table["v(boost)"] = [1.0 if 1.65e-6 <= t < 1.68e-6 else value for t, value in zip(table["time"], table["v(boost)"])]
+    assert model_fit.boost_end_v(table) == pytest.approx(1.2 - 1.2 * math.exp(-2.6e-6 / 300e-9), abs=1e-4)
+    table["v(boost)"] = [0.0] * len(table["time"])
+    with pytest.raises(MeasureError):
+        model_fit.boost_end_v(table)
+
+
 def test_alive_that_falls_again_fails(tmp_path):
     table = trace_table(tmp_path, 150e-9)
     table["v(alive)"] = [value if t < 9e-6 else 0.0 for t, value in zip(table["time"], table["v(alive)"])]
@@ -141,13 +157,7 @@ def test_reference_parameters(tmp_path):
     assert figures["idd_startup"] == pytest.approx(made.IDD_STARTUP + made.IDD_DVDD, rel=0.01)
     assert figures["idd_on"] == pytest.approx(made.IDD_ON + made.IDD_DVDD, rel=1e-3)
     assert figures["buffer_offset"] == pytest.approx(made.VBG - made.VREF, rel=1e-3)
-    assert figures["settle_delay"] == pytest.approx(made.SETTLE_AT - made.EN_AT, rel=0.01)
-    assert figures["settle_time_constant"] == pytest.approx(1 / made.SETTLE_RATE, rel=0.02)
-    assert figures["settle_frequency"] == pytest.approx(made.SETTLE_FREQUENCY, rel=0.02)
-    assert figures["settle_level"] == pytest.approx(-0.02 * made.VBG, rel=0.03)
-    omega = 2 * math.pi * made.SETTLE_FREQUENCY
-    assert figures["settle_slope"] == pytest.approx(made.SETTLE_SINE * omega + 0.02 * made.VBG * made.SETTLE_RATE,
-                                                    rel=0.03)
+    assert figures["vbg_level"] == pytest.approx(made.VBG, rel=1e-4)
 
 
 def test_reference_parameters_need_alive_to_stay_up(tmp_path):
@@ -156,6 +166,34 @@ def test_reference_parameters_need_alive_to_stay_up(tmp_path):
         row[2] = 0.0 if row[0] > 5e-6 else row[2]
     with pytest.raises(MeasureError):
         model_fit.reference_parameters(table_of(tmp_path, "reference.txt", (names, rows)))
+
+
+@pytest.mark.parametrize("tau, frequency", [(250e-9, 600e3), (500e-9, 300e3)])
+def test_settle_parameters(tmp_path, tau, frequency):
+    table = table_of(tmp_path, "settle.txt", made.settle_run(1 / tau, frequency))
+    figures = model_fit.settle_parameters(table)
+    assert figures["settle_delay"] == pytest.approx(made.SETTLE_AT - made.EN_AT, rel=0.01)
+    assert figures["settle_time_constant"] == pytest.approx(tau, rel=0.02)
+    assert figures["settle_frequency"] == pytest.approx(frequency, rel=0.02)
+    assert figures["settle_level"] == pytest.approx(-0.02 * made.VBG, rel=0.03)
+    omega = 2 * math.pi * frequency
+    assert figures["settle_slope"] == pytest.approx(made.SETTLE_SINE * omega + 0.02 * made.VBG / tau, rel=0.03)
+    assert figures["settle_residual"] < 0.01
+
+
+def test_settle_parameters_need_the_ring_to_die_out(tmp_path):
+    table = table_of(tmp_path, "settle.txt", made.settle_run(stop=made.SETTLE_AT + 2e-6))
+    with pytest.raises(MeasureError):
+        model_fit.settle_parameters(table)
+
+
+def test_settle_parameters_need_vbg(tmp_path):
+    names, rows = made.settle_run()
+    with pytest.raises(MeasureError):
+        model_fit.settle_parameters(table_of(tmp_path, "settle.txt", (names[:2], [row[:2] for row in rows])))
+    low = [[t, en, 0.5 * vbg] for t, en, vbg in rows]
+    with pytest.raises(MeasureError):
+        model_fit.settle_parameters(table_of(tmp_path, "settle.txt", (names, low)))
 
 
 def test_buffer_parameters(tmp_path):

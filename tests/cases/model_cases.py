@@ -89,20 +89,30 @@ def step_run(tau=STEP_TAU, delay=STEP_DELAY, sample=10e-9):
     return ["time", "v(vref)"], rows
 
 
+def vbg_at(t, rate=SETTLE_RATE, frequency=SETTLE_FREQUENCY):
+    """vbg rising to 98 % of its final value at SETTLE_AT, then ringing."""
+    if t < SETTLE_AT:
+        return 0.98 * VBG * min(1.0, max(0.0, (t - EN_AT) / (SETTLE_AT - EN_AT)))
+    age, omega = t - SETTLE_AT, 2 * math.pi * frequency
+    return VBG + math.exp(-rate * age) * (-0.02 * VBG * math.cos(omega * age) + SETTLE_SINE * math.sin(omega * age))
+
+
 def reference_run():
     rows = []
     for t in times(6e-6):
         en = 1.2 * edge(t, EN_AT)
         alive = 1.2 * (ALIVE_GLITCH[0] <= t < ALIVE_GLITCH[1] or t >= ALIVE_AT)
         vref = min(VREF, max(0.0, SLEW * (t - RAMP_AT)))
-        vbg = 0.98 * VBG * min(1.0, max(0.0, (t - EN_AT) / (SETTLE_AT - EN_AT)))
-        if t >= SETTLE_AT:
-            age, omega = t - SETTLE_AT, 2 * math.pi * SETTLE_FREQUENCY
-            vbg = VBG + math.exp(-SETTLE_RATE * age) * (-0.02 * VBG * math.cos(omega * age) + SETTLE_SINE * math.sin(omega * age))
+        vbg = vbg_at(t)
         avdd = -(IDD_STARTUP if EN_AT <= t < ALIVE_AT else IDD_ON if t >= ALIVE_AT else 1e-9)
         rows.append([t, en, alive, vref, vbg, 2.2 * edge(t, EN_AT), 3.3 - 0.9 * edge(t, EN_AT), avdd, -IDD_DVDD])
     names = ["time", "v(en)", "v(alive)", "v(vref)", "v(xdut.vbg)", "v(xdut.g)", "v(xdut.pb)", "i(vavdd)", "i(vdvdd)"]
     return names, rows
+
+
+def settle_run(rate=SETTLE_RATE, frequency=SETTLE_FREQUENCY, stop=8e-6):
+    rows = [[t, 1.2 * edge(t, EN_AT), vbg_at(t, rate, frequency)] for t in times(stop)]
+    return ["time", "v(en)", "v(xdut.vbg)"], rows
 
 
 def approach(level, final, rate, tau):
