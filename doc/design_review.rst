@@ -89,9 +89,10 @@ Findings of the first review
      - The wake-up budget at slow_cold leaves 0.1 us for extraction.
      - high
      - Covered by the fixes of DR-4 and DR-11, with a target of 3.5 us at the worst schematic corner.
-     - wake bench (``wakeup``) at every corner: 3.77 us worst on the schematic and 3.74 us worst extracted
-       (both slow_cold) in the runs of the README's results table; the start-up's redesign raised the worst
-       extracted figure from 3.12 us, which the pending list keeps (``wakeup_loss``)
+     - wake bench (``wakeup``) at every corner: 3.87 us worst on the schematic and 3.84 us worst extracted
+       (both slow_cold) in the runs of the README's results table, above the 3.5 us target; the start-up's
+       redesign and the amplifier's larger NMOS mirror raised the worst extracted figure from 3.12 us, which
+       the pending list keeps (``wakeup_loss``)
 
 Cases of the second review
 --------------------------
@@ -230,7 +231,8 @@ The circuit with its core, amplifier and start-up drawn was reviewed after it la
 and waveforms and by running the startup, psrr and trim benches at more supplies, ramps and corners. RD-2 to
 RD-6 are faults of the start-up, the amplifier and the level shift, which the redesign of the start-up and the
 amplifier answers. Figures named "sign-off run" come from ``signoff run signoff/leywake.toml`` with the three
-blocks extracted, on the circuits of the commit that lands the redesign.
+blocks extracted, the run of the README's results table (commit ceb780f, with the amplifier's NMOS mirror at
+14 by 11 um).
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +280,11 @@ blocks extracted, on the circuits of the commit that lands the redesign.
      - Mended. The comparator has no latch, its decision node starts high on every AVDD ramp and every en
        rise, and a seed current of about 1 uA keeps it deciding while the loop is dead, so ALIVE follows the
        core and every loss of the core kicks again. ALIVE rises 0.2 to 0.5 us after the core is up and
-       falls at once, to keep the 200 ns drop of n2 that the kick itself causes from the sequencer. That
-       holds at tt, slow_cold and fast_hot, but in the wake at tt and 3.6 V ALIVE still rises early and the
-       boost ends with VREF at 0.13 V (sign-off run; listed in ``signoff/pending`` as ``wakeup_loss``).
+       falls at once, to keep the 200 ns drop of n2 that the kick itself causes from the sequencer. In the
+       wake at tt, ALIVE still rises once on the loop's first rise, about 0.7 us after EN, and falls when
+       that rise falls back, so the first boost lasts 3 ns and the sequencer runs it again; in the start-up
+       cases ALIVE is high with the core down for up to 0.54 us in one case (sign-off run; listed in
+       ``signoff/pending`` as ``wakeup_loss``).
      - startup bench, the case ``dip`` (AVDD from the corner's supply to 0.8 V for 20 us and back over 50 us,
        timed from AVDD back at 2.7 V), with ``alive_wrong_us`` printed
    * - RD-5
@@ -290,7 +294,7 @@ blocks extracted, on the circuits of the commit that lands the redesign.
      - Mended. The amplifier is compensated into its NMOS cascode's source, so o1 carries no capacitor to vbg
        and follows AVDD on M5's gate capacitance at any ramp rate, and a limiter in M5's source holds M5 to
        1.5 times its working current. The ramp detector is gone. In the sign-off run the 4 us ramp starts in
-       0.96 us at fast_hot and VREF peaks at 1.25 V in every start-up case.
+       1.01 us at fast_hot and VREF peaks at 1.25 V in every start-up case.
      - startup bench (the 1, 2 and 4 us ramps, ``startup``, the project's own row ``vref_peak``) and supply
        bench (the AVDD step, the project's own row ``vref_peak_supply``)
    * - RD-6
@@ -299,7 +303,7 @@ blocks extracted, on the circuits of the commit that lands the redesign.
      - medium
      - Mended. Every device on pb is twice as wide and half as long, so its saturation voltage falls from
        0.40 to about 0.2 V, and Ir's and Ib's devices are both saturated with equal lengths, which makes
-       their ratio hold as AVDD moves their drains. 56.1 dB at ss, 2.7 V, 105 C in the sign-off run.
+       their ratio hold as AVDD moves their drains. 56.2 dB at ss, 2.7 V, 105 C in the sign-off run.
      - psrr bench (the project's own row ``psrr_dc_slow_hot``)
    * - RD-7
      - With the three blocks extracted, the drawn npn13G2 self-heat, and the trim bench's temperature sweeps

@@ -326,7 +326,12 @@ Temperature coefficients of the mismatch samples
    The amplifier's layout was drawn again with the mirror as four units of 10 by 16 um, crossed as A B over
    B A. With the three blocks extracted, the worst of the 30 samples then trims to 38.4 ppm/C (sample 3,
    development run of the trim bench at tt with 30 samples), the untrimmed sigma is 0.895 %, and every
-   sample is within 0.19 % of 1.2 V after trim.
+   sample is within 0.19 % of 1.2 V after trim. The mirror's gates, four times the area, took the start-up
+   from 1.82 to 2.04 us at tt and from 2.76 to 3.02 us at slow_cold, and the wake-up from 3.74 to 4.03 us at
+   slow_cold (development sign-off run of the whole circuit), because the mirror is biased later in the
+   start-up (see Start-up at 2.7 V). With the extracted netlist edited to 14 by 11 um, the worst sample trims
+   to 39.1 ppm/C, and the start-up takes 1.94 us at tt and 2.87 us at slow_cold (development runs of the trim
+   and startup benches). The mirror is now 14 by 11 um, drawn as four units of 7 by 11 um.
 
 Buffer and boost
 ----------------
@@ -541,3 +546,77 @@ CI runs that outgrew two hours of CPU
    the two cases that decide it. No bench has a time limit. The wake run at tt with the blocks extracted fell
    from 172 s to 58 s of CPU with the shorter run, the stopped clock and the step limit, and to 36 s with
    KLU, with the same figures (development runs of the wake bench).
+
+Model and logic
+---------------
+
+Unknown outputs from time zero in the reset test
+   The first reset test started with EN and ALIVE already at 0 and read BOOST and READY as unknown until the
+   first clock edge. Icarus sees no falling edge on a reset that is low from time zero, so the flip-flops'
+   asynchronous reset never acts. The test now starts its inputs unknown, as before DVDD is up, and lowers EN
+   10 ns later, which is the edge that a real power-up gives. The model's bench meets the same effect and
+   starts its trace at the first clock edge.
+
+Icarus and the parameter file
+   Icarus stops with an operand-width error on a ``case`` over a string and has no associative arrays, so the
+   model's reader keeps a list of the names that the file gives and looks each up by comparison. Icarus also
+   reads ``$isunknown`` of a concatenation as 1 when every bit is known, so the benches test the XOR
+   reduction against x instead.
+
+Model bench that never advanced time
+   In the first bench the clock process read its period before the settings had been read, so it looped with
+   zero delay until vvp was killed for its memory. One initial block now reads the settings and then starts
+   the clock.
+
+Model too slow for long bursts
+   The first model called a function, ``$realtime`` and ``$exp`` at every 1 ns step, and a 10 ms burst took
+   about 90 s in Icarus. The step constants are now computed once, steps are counted as integers and the
+   step is 2 ns, so the burst takes about 24 s.
+
+Reference error at the bit decisions four times too small
+   The charge-step response fitted on the buffer alone, with g and vbg held by sources, gave 0.035 LSB at tt
+   against 0.106 LSB on transistors, because the error at the decisions comes from the reference loop's ring
+   after each charge. The charge step now runs on the whole circuit from its operating point, and the ring is
+   fitted from ten buffer time constants after the charge, where the buffer's own ringing has died (at seven
+   the fit at fast_hot locked onto 154 kHz).
+
+One trim step for every code
+   A single trim step left 0.26 mV of residual, because the binary segments do not match (the step from
+   code 7 to 8 is 0.34 mV off). Each trim bit has its own weight in the model, which leaves 0.05 to 0.12 mV.
+
+Powered-down current from an operating point
+   With EN low the operating point fell back to a transient at slow_cold and gave 5.7 nA instead of 0.19 nA.
+   The model's bench takes the powered-down current from a 1 ms transient, as the off bench does.
+
+Model wake-up 11.6 % slow at fast_hot
+   The model first took the core as at its final value once up. At fast_hot the last millivolt is set by vbg
+   settling after an overshoot of 24 mV, so vbg's start-up ring was added, fitted from vbg's first coming
+   within 2 % until VREF's slew ends (a window to the end of the run picked up a kick that the buffer's
+   overshoot gives vbg, which a real wake does not have). The error is now 7.0 % there. The rest comes from
+   the boost, which damps vbg's undershoot in the whole wake but is absent from the reference run.
+
+Ring fit that ran out of time after the mirror grew
+   With the amplifier's larger NMOS mirror the loop starts later, and at fast_hot vbg came within 2 % of its
+   final value only 0.9 us before VREF's slew from zero ended, too short a window to fit vbg's ring. The
+   slew's 39 mV overshoot kicks vbg by up to 6 mV, so the window could not simply be made longer. The ring is
+   now fitted from a second whole-circuit run with BOOST held high from the start, where VREF follows vbg on
+   the boost's follower and never slews. That run's vbg tail matches the wake's (-1.80 against -1.55 mV at
+   fast_hot, where the old run gave -4.24 mV).
+
+Boost end read from a cut-short boost
+   At tt ALIVE rose 0.70 us after EN, fell at 0.95 us and rose again at 1.78 us, so the sequencer's first
+   boost was cut short and the model bench read its end level as 0.13 V. The bench now reads VREF at the end
+   of the last boost.
+
+Boost that ended too low in the model
+   A current limit followed by an exponential approach left the model's boost 20 to 30 mV below the
+   transistors, because the follower's current falls as a square law of its overdrive. A square-law fit
+   brings it to 7 to 12 mV below.
+
+Sign of the fitted delay
+   The exponential fit returned its delay with the wrong sign. Its known-answer test caught it.
+
+Flow figures
+   The first flow run warned that ten inputs had no input delay, which the slack script counts as a failure.
+   Every input other than CLK now has an input delay of 0 against CLK, and the static pins keep their false
+   paths. The first picture of the routed sequencer was 116 kB at 800 pixels and is now drawn at 600.

@@ -25,7 +25,11 @@ def numbers(path):
     return list(zip(*rows))
 
 
-def save(figure, name):
+def save(figure, axis, xlabel, ylabel, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend()
+    axis.grid(True, which="both", alpha=0.3)
     path = Path(__file__).resolve().parent / name
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -42,11 +46,7 @@ def wake(run):
         start = measure.crossing(time, en, max(en) / 2, "rise")
         axis.plot([(moment - start) * 1e6 for moment in time], vref, label=corner)
     axis.set_xlim(-0.5, 8)
-    axis.set_xlabel("time after EN (us)")
-    axis.set_ylabel("VREF (V)")
-    axis.legend()
-    axis.grid(True, alpha=0.3)
-    save(figure, "plot_wake.png")
+    save(figure, axis, "time after EN (us)", "VREF (V)", "plot_wake.png")
 
 
 # VREF against temperature at the code trimmed at 27 C
@@ -58,11 +58,7 @@ def temperature(run):
         hot = numbers(folder / "trim_hot.txt")
         points = sorted(zip(cold[0] + hot[0], cold[1] + hot[1]))
         axis.plot([t for t, _ in points], [v for _, v in points], label=corner)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("VREF (V)")
-    axis.legend()
-    axis.grid(True, alpha=0.3)
-    save(figure, "plot_temperature.png")
+    save(figure, axis, "temperature (C)", "VREF (V)", "plot_temperature.png")
 
 
 # VREF against trim code at 27 C
@@ -75,11 +71,7 @@ def trim(run):
         points = sorted(set(zip(up[0] + down[0], up[1] + down[1])))
         axis.plot([c for c, _ in points], [v for _, v in points], marker="o", markersize=3, label=corner)
     axis.axhline(1.2, color="grey", linewidth=0.8)
-    axis.set_xlabel("TRIM code")
-    axis.set_ylabel("VREF at 27 C (V)")
-    axis.legend()
-    axis.grid(True, alpha=0.3)
-    save(figure, "plot_trim.png")
+    save(figure, axis, "TRIM code", "VREF at 27 C (V)", "plot_trim.png")
 
 
 # supply rejection against frequency
@@ -88,11 +80,7 @@ def psrr(run):
     for corner in CORNERS:
         frequency, gain = numbers(run / "spec" / "psrr" / corner / "psrr.txt")[:2]
         axis.semilogx(frequency, [-value for value in gain], label=corner)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR, AVDD to VREF (dB)")
-    axis.legend()
-    axis.grid(True, which="both", alpha=0.3)
-    save(figure, "plot_psrr.png")
+    save(figure, axis, "frequency (Hz)", "PSRR, AVDD to VREF (dB)", "plot_psrr.png")
 
 
 # VREF at the bit decisions of a burst, against its static value
@@ -108,11 +96,7 @@ def burst(run):
         axis.plot([moment * 1e6 for moment in moments], errors, marker=".", linestyle="none", label=corner)
     axis.axhline(0.5, color="grey", linewidth=0.8)
     axis.axhline(-0.5, color="grey", linewidth=0.8)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("VREF minus static (mV)")
-    axis.legend()
-    axis.grid(True, alpha=0.3)
-    save(figure, "plot_burst.png")
+    save(figure, axis, "time (us)", "VREF minus static (mV)", "plot_burst.png")
 
 
 def main(arguments):

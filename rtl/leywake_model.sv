@@ -183,11 +183,10 @@ module leywake_model #(
   longint awake, startup_steps, core_steps, settle_steps;
   logic   boost_before;
 
-  initial begin
-    vref = 0.0;
-    idd = 0.0;
-    alive = 1'b0;
+  // Clear every loop's state, as while EN is low
+  task automatic clear_state;
     awake = 0;
+    alive = 1'b0;
     load_average = 0.0;
     current = 0.0;
     ring = 0.0;
@@ -195,6 +194,12 @@ module leywake_model #(
     settle = 0.0;
     settle_rate = 0.0;
     boost_before = 1'b0;
+  endtask
+
+  initial begin
+    vref = 0.0;
+    idd = 0.0;
+    clear_state();
 
     // constants of one step, once the parameters are in
     #0;
@@ -231,15 +236,7 @@ module leywake_model #(
   always #(STEP_NS) begin
     if (!en) begin
       // dead state: VREF discharged, every loop off
-      awake = 0;
-      alive = 1'b0;
-      load_average = 0.0;
-      current = 0.0;
-      ring = 0.0;
-      ring_rate = 0.0;
-      settle = 0.0;
-      settle_rate = 0.0;
-      boost_before = 1'b0;
+      clear_state();
       vref = vref * discharge_decay;
       idd = idd_off;
     end else begin

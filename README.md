@@ -9,7 +9,9 @@ being kept alive through sleep. It runs from a 2.7 to 3.6 V analog supply and a 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and the sequencer is synthesisable
 SystemVerilog that runs inside the whole-circuit transients through ngspice's d_cosim. The Brokaw core, its
 error amplifier and the start-up circuit are drawn, and the sign-off simulates them from their extracted
-layouts. The real-number model, the sequencer's own bench and flow, and the datasheet are not built yet.
+layouts. A timed real-number model of VREF, fitted from block simulations at each corner, runs the
+sequencer's own testbench and long conversion bursts, and the sequencer goes through the kit's stock
+OpenROAD flow. The datasheet (`doc/datasheet.rst`) is the user guide.
 
 ## Block diagram
 
@@ -44,50 +46,55 @@ every wake starts from the same state however long the sleep was.
 
 The extracted columns come from `signoff run signoff/leywake.toml`, which simulates the core, the amplifier
 and the start-up from their extracted layouts (the core from Magic's netlist with self-heating turned off, see
-below), as run by CI on a clean clone at commit 29ca819. The schematic columns come from `signoff sim
-signoff/leywake.toml wake burst off trim psrr loop loop_boost startup supply operating_points --schematic
---samples 0` (transistors with estimated wire loads everywhere), run on the same circuits. Both were run on 26
-December 2026. Every bench runs at the mid trim code at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs
-passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the worst column gives the worst of the three.
-The sign-off writes its own table to `build/signoff/leywake/spec/table.md`, where it calls every figure of a
-configuration of kind models "on the schematic", although the three drawn blocks are extracted there. The last
-CI run, `.ci/run` on a clean clone with an empty HOME at commit 34cd9af, which differs from 29ca819 only in
-comments, a row's description, documents and a renamed constant of a layout script with unchanged geometry,
-took 13 min 60 s and 83 CPU minutes on 8 cores, and its table equals that of 29ca819.
+below). It was run on 26 December 2026 on commit ceb780f, whose circuits and benches the final commit keeps
+unchanged, and CI repeats it (see below). The schematic columns come from `signoff sim signoff/leywake.toml
+wake burst off trim psrr loop loop_boost startup supply operating_points --schematic --samples 0`
+(transistors with estimated wire loads everywhere), run on the same circuits on the same day. Every bench
+runs at the mid trim code at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff,
+3.6 V, 105 C, bcs passives), and the worst column gives the worst of the three. The sign-off writes its own
+table to `build/signoff/leywake/spec/table.md`, where it calls every figure of a configuration of kind models
+"on the schematic", although the three drawn blocks are extracted there. CI_RUN_TEXT
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
 |---|---|---|---|---|---|---|
 | VREF at READY | 1.176 to 1.224 V | 1.1963 V | 1.1895 V (fast_hot) | 1.1963 V | 1.1895 V (fast_hot) | wake |
-| Wake-up to 1 mV of final, from EN | 5 us | 2.75 us | 3.77 us (slow_cold) | 2.92 us | 3.74 us (slow_cold) | wake |
-| Wake-up, 10 mismatch samples at tt | 5 us | not run | | | 3.04 us (sample 6) | wake |
+| Wake-up to 1 mV of final, from EN | 5 us | 2.85 us | 3.87 us (slow_cold) | 3.02 us | 3.84 us (slow_cold) | wake |
+| Wake-up, 10 mismatch samples at tt | 5 us | not run | | | 3.03 us (sample 10) | wake |
 | VREF after READY, distance from final | 1 mV | 0.0016 mV | 0.0021 mV (fast_hot) | 0.0010 mV | 0.0013 mV (fast_hot) | wake |
-| vbg when EN rises |  | -1.7e-07 V | -2.0e-07 V (fast_hot) | -1.2e-07 V | -6.7e-07 V (fast_hot) | wake |
-| VREF at the end of the boost |  | 1.166 V | 1.140 V (fast_hot) | 1.167 V | 1.160 V (slow_cold) | wake |
-| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 1.037 V | 1.145 V (slow_cold) | 0.908 V | 1.117 V (slow_cold) | wake |
-| VREF at bit decisions, from static | 0.5 mV | 0.079 mV | 0.148 mV (slow_cold) | 0.124 mV | 0.204 mV (slow_cold) | burst |
+| vbg when EN rises |  | -1.7e-07 V | -5.2e-07 V (fast_hot) | -1.1e-07 V | -1.3e-06 V (fast_hot) | wake |
+| VREF at the end of the boost |  | 1.166 V | 1.141 V (fast_hot) | 0.123 V (first boost cut short) | 1.161 V (slow_cold) | wake |
+| Largest VCE of any npn13G2, 3.6 V | 1.2 V | 1.053 V | 1.151 V (slow_cold) | 0.911 V | 1.111 V (slow_cold) | wake |
+| VREF at bit decisions, from static | 0.5 mV | 0.072 mV | 0.140 mV (slow_cold) | 0.108 mV | 0.186 mV (slow_cold) | burst |
 | Supply current during conversion | 180 uA at tt | 112.7 uA |  | 112.8 uA |  | burst |
-| VREF error after trim | 0.3 % | +0.052 % | -0.156 % (slow_cold) | +0.052 % | -0.156 % (slow_cold) | trim |
-| VREF error after trim, 30 mismatch samples at tt | 0.3 % | not run | | | -0.202 % (sample 4) | trim |
-| VREF error at the mid code, sigma of 30 samples | reported | not run | | | 1.02 % | trim |
+| VREF error after trim | 0.3 % | +0.051 % | -0.156 % (slow_cold) | +0.051 % | -0.156 % (slow_cold) | trim |
+| VREF error after trim, 30 mismatch samples at tt | 0.3 % | not run | | | +0.179 % (sample 22) | trim |
+| VREF error at the mid code, sigma of 30 samples | reported | not run | | | 0.91 % | trim |
 | Temperature coefficient after trim | 50 ppm/C | 15.5 ppm/C | 16.2 ppm/C (fast_hot) | 15.5 ppm/C | 16.2 ppm/C (fast_hot) | trim |
-| Temperature coefficient, 30 mismatch samples at tt | 50 ppm/C | not run | | | 62.9 ppm/C (sample 20) | trim |
-| DC PSRR | 45 dB | 63.5 dB | 57.6 dB (slow_cold) | 63.5 dB | 57.6 dB (slow_cold) | psrr |
-| DC PSRR at ss, 2.7 V, 105 C | 45 dB | 56.1 dB | | 56.1 dB | | psrr |
-| PSRR at 100 kHz | reported | 46.7 dB | 43.1 dB (slow_cold) | 43.8 dB | 40.9 dB (slow_cold) | psrr |
-| Phase margin, reference loop | 45 deg | 83.0 deg | 82.0 deg (fast_hot) | 64.9 deg | 63.9 deg (fast_hot) | loop |
-| Phase margin, buffer loop | 45 deg | 65.6 deg | 60.8 deg (fast_hot) | 65.6 deg | 61.0 deg (fast_hot) | loop |
+| Temperature coefficient, 30 mismatch samples at tt | 50 ppm/C (project) | not run | | | 37.2 ppm/C (sample 22) | trim |
+| DC PSRR | 45 dB | 63.7 dB | 57.7 dB (slow_cold) | 63.6 dB | 57.7 dB (slow_cold) | psrr |
+| DC PSRR at ss, 2.7 V, 105 C | 45 dB | 56.2 dB | | 56.2 dB | | psrr |
+| PSRR at 100 kHz | reported | 47.0 dB | 43.4 dB (slow_cold) | 44.1 dB | 41.1 dB (slow_cold) | psrr |
+| Phase margin, reference loop | 45 deg | 82.8 deg | 81.7 deg (fast_hot) | 64.9 deg | 63.9 deg (fast_hot) | loop |
+| Phase margin, buffer loop | 45 deg | 65.8 deg | 61.0 deg (fast_hot) | 65.8 deg | 61.1 deg (fast_hot) | loop |
 | Phase margin, x held during the boost | 45 deg | 99.1 deg | 91.0 deg (slow_cold) | 99.1 deg | 91.0 deg (slow_cold) | loop_boost |
 | Operating points of the loop besides zero | exactly 1 (project) | 1 | 1 | 1 | 1 | operating_points |
-| Start-up, worst case of the bench | 2 us | 1.60 us | 2.00 us (slow_cold) | 1.82 us | 2.76 us (slow_cold) | startup |
-| Start-up, 4 us AVDD ramp with EN high | 2 us | 0.92 us | 0.97 us (slow_cold) | 0.88 us | 1.56 us (slow_cold) | startup |
+| Start-up, worst case of the bench | 2 us | 1.75 us | 2.10 us (slow_cold) | 1.93 us | 2.87 us (slow_cold) | startup |
+| Start-up, 4 us AVDD ramp with EN high | 2 us | 0.98 us | 1.05 us (slow_cold) | 0.93 us | 1.63 us (slow_cold) | startup |
 | Start-up after an AVDD dip to 0.8 V | 2 us | 0 us | 0 us | 0 us | 0 us | startup |
-| Start-up, 10 mismatch samples at tt, 2.7 V | 2 us | not run | | | 2.17 us (sample 3) | startup_slow_ramp |
+| Start-up, 10 mismatch samples at tt, 2.7 V | 2 us | not run | | | 2.32 us (sample 5) | startup_slow_ramp |
 | VREF peak, start-up cases | 1.6 V | 1.244 V | 1.249 V (slow_cold) | 1.245 V | 1.249 V (slow_cold) | startup |
-| vbg peak, start-up cases |  | 1.34 V | 1.34 V (tt) | 1.37 V | 1.47 V (slow_cold) | startup |
-| VREF peak, AVDD step and second boost | 1.6 V | 1.260 V | 1.272 V (slow_cold) | 1.282 V | 1.297 V (slow_cold) | supply |
-| vbg peak, AVDD step and second boost |  | 1.26 V | 1.28 V (slow_cold) | 1.34 V | 1.47 V (slow_cold) | supply |
-| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | 0.95 us | 1.02 us (slow_cold) | 1.59 us | 1.65 us (slow_cold) | supply |
-| Powered-down current | 200 nA at fast_hot | not run | 3.81 nA (fast_hot) | not run | 4.12 nA (fast_hot) | off |
+| vbg peak, start-up cases |  | 1.39 V | 1.39 V (tt) | 1.44 V | 1.49 V (slow_cold) | startup |
+| VREF peak, AVDD step and second boost | 1.6 V | 1.256 V | 1.269 V (slow_cold) | 1.277 V | 1.293 V (slow_cold) | supply |
+| vbg peak, AVDD step and second boost |  | 1.26 V | 1.28 V (slow_cold) | 1.40 V | 1.49 V (slow_cold) | supply |
+| Recovery from a 2.7 to 3.6 V AVDD step, to 0.5 mV |  | 0.93 us | 1.00 us (slow_cold) | 1.57 us | 1.64 us (slow_cold) | supply |
+| Powered-down current | 200 nA at fast_hot | not run | 3.82 nA (fast_hot) | not run | 4.12 nA (fast_hot) | off |
+| Model wake-up against the transistors | 10 % | | | 5.0 % | 6.1 % (fast_hot) | model |
+| Model's largest reference error at a decision, 1024 conversions | reported | | | 0.081 LSB | 0.160 LSB (slow_cold) | model |
+| Failures of the sequencer's testbench | 0 | | | 0 | | sequencer |
+| Unknown outputs after reset | 0 | | | 0 | | sequencer |
+| Violations after detailed routing | 0 | | | 0 | | flow |
+| Worst slack at the slow corner, 5 % derate | 0 ns | | | 0.435 ns (hold) | | flow |
+| Worst slack at the fast corner, 5 % derate | 0 ns | | | 0.152 ns (hold) | | flow |
 
 Every row is now measured with the three blocks extracted at every corner and sample. The trim bench searches
 the 16 codes at 27 C by DC sweeps and then sweeps the temperature alone at the kept code, and every static
@@ -98,20 +105,18 @@ each of them (`layout/no_selfheat.py`), as the schematic has. The review of the 
 unit heats by about 3 mK there, which moves VREF by about 40 uV. The DC figures are the same on the schematic
 and extracted, because the extraction adds only capacitance.
 
-Four rows are open. The start-up is slow at 2.7 V: at slow_cold the case with EN raised again after 1 us takes
-2.76 us extracted (2.00 us on the schematic), and at tt and 2.7 V the ten mismatch samples take 2.05 to 2.17
-us, against 2 us. The seed current that runs the core monitor and pulls the amplifier's output down comes from
-a long PMOS with AVDD on its gate, so it is smallest at 2.7 V and -40 C, and the loop rises slowly until the
-core conducts. The same case misses in the start-up's own configuration (2.22 us). The worst of the 30
-mismatch samples trims to 62.9 ppm/C against the project's 50 ppm/C, because a sample far from the mid code
-needs several trim steps and each tilts the coefficient. The redesign also cost wake-up time: 3.74 us worst
-extracted, where the first drawn circuit took 3.12 us, and in the wake at tt and 3.6 V ALIVE still rises
-early, so the boost ends with VREF at 0.13 V and the buffer charges the capacitor. The loop's second stable
-low state, the kick that ended on the bias current, the start-up that did not re-arm after a dip, the
-overdrive on a 4 us ramp and the DC PSRR at ss, 2.7 V, 105 C are mended (see the design review). The stretch
-goal of a 2 us wake-up is missed at every corner, while the TC meets its 30 ppm/C stretch goal at the three
-corners. Every row that is not met, and every part that is not built yet, is listed in `signoff/pending`,
-which CI prints.
+Three rows are open, all on the start-up at 2.7 V. At slow_cold the case with EN raised again after 1 us
+takes 2.87 us extracted (2.10 us on the schematic), and at tt and 2.7 V the ten mismatch samples take 2.04
+to 2.32 us, against 2 us. The same case takes 2.31 us in the start-up's own configuration. At tt and fast_hot
+every case meets the row. The kick lifts vbg faster than the amplifier's NMOS mirror, which carries 6 uA, can
+hold the compensation capacitor's lower plate b1, so b1 rises with vbg and pulls vbg back down once the
+mirror is biased, and the loop then climbs with M5 at its limiter. The design failures keep the seventeen
+attempts. The same fall-back makes ALIVE rise once early at tt, so the sequencer's first boost is cut short
+and runs again, and it costs wake-up time: 3.84 us worst extracted, where the first drawn circuit took
+3.12 us. The amplifier's NMOS mirror is now 14 by 11 um, which brings the worst of the 30 mismatch samples to
+37.2 ppm/C after trim against the project's 50 ppm/C (62.9 ppm/C before). The stretch goal of a 2 us
+wake-up is missed at every corner, while the TC meets its 30 ppm/C stretch goal at the three corners. Every
+row that is not met is listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -135,9 +140,10 @@ READY rises once BOOST is low and the count from the synchronised release of EN 
 largest of READY_CYCLES, BOOST_CYCLES + 2 and 48. With the synchroniser's two cycles, READY therefore
 comes at least 50 cycles after EN, which is 5 us at the fastest CLK of 10 MHz. That is the wake-up limit, so
 no pin setting and no allowed clock raises READY before VREF is within 1 mV. A faster CLK is not allowed for
-this reason. With the synchroniser, READY comes 50 to 51 cycles after the later of EN and ALIVE, which the wake bench shows as
-6.4 us after EN at tt on the schematic and 6.6 us extracted, and 7.3 us at slow_cold on both (the runs of
-the results table).
+this reason. READY comes 50 to 51 cycles after the later of EN and ALIVE, which the wake bench shows as
+6.5 us after EN at tt on the schematic and 6.7 us extracted, and 7.4 us at slow_cold on both (the runs of
+the results table). Change the counts and TRIM only while EN is low, because the sequencer's flow does not time
+them.
 
 Lower EN before you remove DVDD. The up shifters draw no static current, so they cannot tell that DVDD has
 gone, and an input that was high when DVDD was removed stays high on the AVDD side. At power-up with DVDD
@@ -151,7 +157,7 @@ Each drawn block is one Python script on KLayout's Python module and the kit's P
 | Block | Size | Matching |
 |---|---|---|
 | leywake_core | 272.4 x 129.6 um | Q1 (8) and Q2 (64) in one common-centroid array inside a ring of 56 dummies (a row above and below, two columns at each side), which run as one diode on dd with 0.5 uA from the bias so that ngspice's Newton iteration converges, and a 120 fF MIM beside the array that gives c1 the collector capacitance of c2; the rppd units of RL1, RL2, R1, R2 with its trim segments, Ra and Rb interleaved in one row with dummy ends |
-| leywake_amp | 145.3 x 97.7 um | input pair in ABBA units with dummy fingers and its degeneration bars interleaved, the two folding resistors side by side between dummy bars, the cascodes and both halves of the NMOS mirror as adjacent pairs on one centre line, compensation capacitor between the bias row and the mirror |
+| leywake_amp | 145.3 x 97.7 um | input pair in ABBA units with dummy fingers and its degeneration bars interleaved, the two folding resistors side by side between dummy bars, the NMOS cascodes as an adjacent pair, the lower NMOS mirror as four 10 by 16 um units crossed A B over B A, compensation capacitor between the bias row and the mirror |
 | leywake_startup | 292.1 x 39.7 um | comparator pair as B A B with its loads symmetric above it, the 18 bars of the reference resistors in one array with dummy bars at both ends and its own substrate ring, the four bars of the kick resistor along the bottom, the alive gate's long PMOS at the end of the PMOS row and its capacitor right of the resistor array |
 
 ![Brokaw core](doc/layout_core.png)
@@ -166,10 +172,87 @@ of the kit's rules on every drawn block and prints each rule's worst figure and 
 (0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um or 0.6 um on Metal2 to Metal5, 5 um on
 TopMetal2). DRC with the kit's deck, LVS and the extraction are run by `signoff`.
 
+## Real-number model
+
+`leywake_model` (rtl/leywake_model.sv) is a timed real-number SystemVerilog model of VREF against EN,
+BOOST, TRIM, AVDD, temperature and the DAC's load current, stepped every 2 ns in Icarus. While EN is low
+VREF decays to zero. After EN rises ALIVE comes after a start-up delay, the buffer drives VREF after a core
+delay, and vbg's start-up ring is added to the static value. While BOOST is high a square-law follower with
+a current limit charges the capacitor to vbg less its overdrive. Otherwise a first-order buffer with slew
+limits drives VREF towards the static value, less its DC output resistance times the load, plus the
+reference's ring after each charge drawn. The static value is the mid-code VREF plus a weight for each trim
+bit, linear and square temperature terms, a trim-temperature term and the DC supply slope. The supply
+current is given for each state.
+
+Its command bench (`python3 -m benches.model`, the sign-off's bench `model`) fits every parameter at the
+corner from its own block simulations: the reference from all nodes at zero with BOOST held low, the buffer
+and boost driven from the reference's levels, a charge step and a steady load on the whole circuit, DC sweeps
+of code, temperature and supply, and a 1 ms powered-down transient. It then runs the whole-circuit wake-up
+on transistors and the model's wake-up with the real sequencer at the same clock and counts, and prints
+`wakeup_error_pct`. Last it runs 1024 conversions at 100 kS/s in the model, with the DAC's charge drawn at
+each bit decision as the burst bench draws it, and prints the largest error at a decision in 10-bit LSB.
+
+| Corner | Wake-up, transistors | Wake-up, model | Model against transistors | Largest error at a decision, model | Boost current, fitted | ALIVE after EN, fitted |
+|---|---|---|---|---|---|---|
+| tt | 3.018 us | 3.170 us | +5.0 % | 0.081 LSB | 351 uA | 1.67 us |
+| slow_cold | 3.835 us | 3.866 us | +0.8 % | 0.160 LSB | 236 uA | 2.39 us |
+| fast_hot | 3.039 us | 3.224 us | +6.1 % | 0.039 LSB | 421 uA | 1.21 us |
+
+The figures come from the sign-off run of the results table. The model is slower than the transistors at
+every corner, most at fast_hot and tt, because its buffer settles without the transistors' overshoot after
+the boost ends. A 10-bit LSB of a 1.2 V reference is 1.17 mV, so the model's largest error at a decision is
+0.19 mV at slow_cold, where the transistors' burst bench gives 0.19 mV as well.
+
+## Sequencer testbench and flow
+
+The sequencer's testbench (benches/sequencer_bench.sv) puts the sequencer around the model and checks in
+every case that BOOST rises within three cycles of the release and lasts its count, that READY comes at
+its count and never before VREF is within 1 mV of its final value, and that EN falling clears both outputs
+at once. Its cases are the default counts, both counts at 0 and at their maximum, READY_CYCLES below
+BOOST_CYCLES, ALIVE late by 3 us, the slowest CLK with the default and the largest counts, EN falling
+during the boost, EN low and EN high for a third of a clock, and CLK stopped while EN is low. The default
+cases run at 10 MHz, the fastest CLK allowed. The model's parameters there are a slow reference written
+for the testbench (tests/cases/slow_reference.params), whose VREF enters 1 mV of final 4.75 us after EN
+with the default counts, just inside the wake-up limit. The reset test (benches/sequencer_reset.sv) starts
+every input and register unknown, lowers EN, and counts outputs that are not 0 or 1 at every clock edge
+through wakes and resets with every count setting. Both run in Icarus (`benches/sequencer.sh`, the
+sign-off's bench `sequencer`).
+
+`flow/run.sh` (`make flow`) takes the sequencer through the kit's stock OpenROAD flow for ihp-sg13g2 in
+`build/flow`, at the slow and fast Liberty corners, with the clock constrained at 20 MHz, twice the fastest
+CLK allowed. It then times each corner alone on the routed database with a 5 % derate and sums the kit's
+Liberty leakage over the placed cells.
+
+| Figure | Value |
+|---|---|
+| Cells, without fill | 83, of which 10 flip-flops |
+| Cell area | 1130 um2, in a 100 by 100 um core |
+| Violations after detailed routing | 0 |
+| Worst slack at the slow corner (slow_1p08V_125C), 5 % derate | 0.435 ns (hold), setup 24.0 ns |
+| Worst slack at the fast corner (fast_1p32V_m40C), 5 % derate | 0.152 ns (hold), setup 24.6 ns |
+| Leakage from the kit's Liberty, slow_1p08V_125C | 63.0 nW |
+| Leakage from the kit's Liberty, typ_1p20V_25C | 13.9 nW |
+
+The figures come from the flow bench of the results table's sign-off run. The sequencer's leakage flows
+from DVDD in the microcontroller's logic domain and is not part of the powered-down current.
+
+## Planted faults
+
+The sign-off plants each fault in a copy of the project and requires a check that passes on the clean copy to
+fail. Each patch in tests/faults/ begins by saying that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bias_pulldown_rail | the bias's power-down switch on the wrong rail | the powered-down current (`idd_off`) |
+| boost_switch_on | the boost mirror's enable switch with its gate on AVDD, so the mirror draws current whenever AVDD is up; in a run of the model's bench at tt with the patch, the fitted powered-down current rose from 2.8 nA to 58.5 uA and the current after ALIVE from 112.8 to 171.3 uA | the powered-down current (`idd_off`) |
+| amp_tie_dropped | the amplifier's bottom substrate strip left out of its layout | the rule script (LU.b) |
+| sequencer_boost_count | BOOST compared with its count by "less or equal", one cycle too long | the sequencer's testbench (`sequencer_bench`) |
+
 ## Getting started
 
-You need the machine's tools: ngspice 45 with its d_cosim code model and the vlnggen script, Verilator, the
-IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pytest, KLayout's Python module (the Makefile takes the
+You need the machine's tools: ngspice 45 with its d_cosim code model and the vlnggen script, Verilator,
+Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and Yosys, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 with pytest and NumPy (matplotlib for `make plots` only), KLayout's Python module (the Makefile takes the
 interpreter from `KLAYOUT_PYTHON`, by default `$PYTHON_EXE`), and the sign-off command `signoff`, which the
 project needs to judge itself against its locked limits. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
@@ -178,6 +261,13 @@ Run the whole circuit at typical, woken from all nodes at zero and then through 
 its figures:
 
     make typical
+
+Run the model's bench at typical, the sequencer's flow, or the datasheet's plots from the last sign-off
+run of the whole circuit:
+
+    make model
+    make flow
+    make plots
 
 Run the tests (the measurement module's pytest tests, the rule script, then `signoff run` on every
 configuration in `signoff/`, the four side by side with each line marked by its configuration's name):
@@ -198,7 +288,8 @@ outside CI:
     make -k -j 3 crossings
 
 The crossings document gives the figures of the last such run, made on 26 December 2026 on the circuits
-and benches of commit 29ca819, from the schematics. Every one of its 42 runs gave its figures. The start-up
+and benches of commit 29ca819, from the schematics. It was not run again after the amplifier's NMOS mirror
+grew to 14 by 11 um, which slows the start-up by about 0.1 us. Every one of its 42 runs gave its figures. The start-up
 misses at the three crossings with AVDD at 2.7 V (up to 2.84 us at slow and hot at low supply), and the
 stretch goal of a 2 us wake-up is missed at all six.
 
@@ -214,10 +305,11 @@ The crossings document gives the figures of its last run, made before the start-
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit per block, and the top level `leywake` |
-| rtl/ | the sequencer, its co-simulation wrapper and its d_cosim subcircuit |
-| benches/ | the ngspice benches, the CDAC fixture and its generator, and the measurement module |
+| rtl/ | the sequencer, its co-simulation wrapper and its d_cosim subcircuit, and the real-number model |
+| benches/ | the ngspice benches, the CDAC fixture and its generator, the measurement module, the model's command bench with its decks and fits, and the sequencer's testbench and reset test |
 | signoff/ | the locked limits and corners, the configuration and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | layout/ | one drawing script per drawn block, the rule script, the picture script and the script that turns self-heating off in the core's extracted netlist |
 | crossings/ | the corners and configuration of the crossings, which CI never reads |
-| doc/ | the design review, the design failures, the crossings and the layout pictures |
+| flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and figure scripts |
+| doc/ | the datasheet and its plots with their script, the design review, the design failures, the crossings and the layout pictures |
