@@ -620,3 +620,10 @@ Flow figures
    The first flow run warned that ten inputs had no input delay, which the slack script counts as a failure.
    Every input other than CLK now has an input delay of 0 against CLK, and the static pins keep their false
    paths. The first picture of the routed sequencer was 116 kB at 800 pixels and is now drawn at 600.
+
+Flow that failed under make test
+   The flow passed when its bench ran from the shell, and failed in the first CI run of this work with "No
+   rule to make target 2_1_floorplan.sdc". There the sign-off runs under ``make -j4 signoff``, and the flow's
+   own make inherited the parent's job server and flags, which break the rules of OpenROAD-flow-scripts.
+   ``make -j4 flow`` shows the same failure. The script now starts that make with MAKEFLAGS, MFLAGS, MAKELEVEL
+   and MAKEOVERRIDES removed from its environment.

@@ -29,7 +29,9 @@ mkdir -p "$work"
 echo "flow: ORFS on $cores cores in $work"
 SECONDS=0
 cpu_before=$(awk '{print $14 + $15 + $16 + $17}' "/proc/$$/stat")
-if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+# Run ORFS as a make of its own: a parent make's job server and flags, as in make test, break its rules.
+if ! (cd "$work" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES \
+        make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" NUM_CORES="$cores" >"$work/flow.log" 2>&1); then
   tail -n 30 "$work/flow.log" >&2
   echo "flow: error: the flow failed, its log is $work/flow.log" >&2
