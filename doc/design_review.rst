@@ -326,7 +326,8 @@ blocks extracted, the run of the README's results table (commit ceb780f, with th
        after the AVDD ramp, the time step may grow to 50 ns where it was held to 5 ns, the loop benches alter
        the probes' AC levels instead of parsing the circuit again, and the start-up's mismatch samples run the
        two cases that decide them (startup_slow_ramp bench). No bench has a time limit.
-     - the CI run named in the README's results table (13 min 60 s and 83 CPU minutes on 8 cores)
+     - the CI runs named in the README's results table (83.3 CPU minutes on 8 cores without the flow bench,
+       which takes about 1.1 CPU minutes more, and 119.8 CPU minutes with it while another job ran beside it)
    * - RD-9
      - The README placed dummies among Q1 and Q2, DR-6's row claimed a re-arm on every AVDD power-up, the
        start-up's comment gave a sense trip of 70 to 80 % of vbg, the wake bench said vce1 covers the

@@ -46,14 +46,21 @@ every wake starts from the same state however long the sleep was.
 
 The extracted columns come from `signoff run signoff/leywake.toml`, which simulates the core, the amplifier
 and the start-up from their extracted layouts (the core from Magic's netlist with self-heating turned off, see
-below). It was run on 26 December 2026 on commit ceb780f, whose circuits and benches the final commit keeps
-unchanged, and CI repeats it (see below). The schematic columns come from `signoff sim signoff/leywake.toml
+below). It was run on 26 December 2026 on commit ceb780f, and CI ran it again on commit 4a1ae88, whose
+circuits are the same, with the same values for every row. The schematic columns come from `signoff sim signoff/leywake.toml
 wake burst off trim psrr loop loop_boost startup supply operating_points --schematic --samples 0`
 (transistors with estimated wire loads everywhere), run on the same circuits on the same day. Every bench
 runs at the mid trim code at tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff,
 3.6 V, 105 C, bcs passives), and the worst column gives the worst of the three. The sign-off writes its own
 table to `build/signoff/leywake/spec/table.md`, where it calls every figure of a configuration of kind models
-"on the schematic", although the three drawn blocks are extracted there. CI_RUN_TEXT
+"on the schematic", although the three drawn blocks are extracted there. The last CI run,
+`.ci/run` on a clean clone of commit 4a1ae88 with an empty HOME, passed. It took 24 min 38 s and 119.8 CPU
+minutes on 8 cores, measured while another job of this work ran up to three ngspice runs on the same
+machine. The CI run before it, on commit 90c40c3, whose circuits and benches differ only in the flow
+script's environment, took 15 min 38 s and 83.3 CPU minutes, and failed because the flow bench could not
+run under `make test` (see the design failures). That job also ran beside it for part of the time. The
+flow bench takes about 1.1 CPU minutes, so by that run CI needs about 85 CPU minutes, about 45 minutes of
+wall time on 2 cores.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
 |---|---|---|---|---|---|---|
