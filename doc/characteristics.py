@@ -19,7 +19,8 @@ ROWS = [
     ("psrr_dc", "DC supply rejection", "extracted"),
     ("psrr_dc_slow_hot", "DC supply rejection at ss, 2.7 V, 105 C", "extracted"),
     ("idd_conversion", "Supply current during conversion, boost off", "extracted"),
-    ("idd_off", "Powered-down current, AVDD and the shifters' DVDD", "extracted"),
+    ("idd_off", "Powered-down current, AVDD and the shifters' DVDD, never woken or 0.9 to 1 ms after EN "
+     "falls after a wake", "extracted"),
     ("vce_max", "Largest VCE of any npn13G2 in a wake at 3.6 V", "extracted"),
     ("phase_margin_core", "Phase margin, reference loop", "extracted"),
     ("phase_margin_buffer", "Phase margin, buffer loop", "extracted"),

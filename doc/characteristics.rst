@@ -88,7 +88,7 @@
      - 112.8
      - at most 180
      - extracted
-   * - Powered-down current, AVDD and the shifters' DVDD (nA)
+   * - Powered-down current, AVDD and the shifters' DVDD, never woken or 0.9 to 1 ms after EN falls after a wake (nA)
      - 4.125
      - 
      - 4.125

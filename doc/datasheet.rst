@@ -3,9 +3,12 @@ Leywake datasheet
 
 Leywake is a 1.2 V bandgap reference with a buffer and a 100 pF on-chip decoupling capacitor, for the 10-bit
 SAR ADC of a low-power microcontroller on IHP SG13G2. It wakes from all nodes at zero to within 1 mV of its
-final value in under 5 us, so you can power it down between conversion bursts instead of keeping it alive
-through sleep. Powered down it draws a few nanoamperes. It runs from a 2.7 to 3.6 V analog supply and a
-1.2 V logic supply over -40 to 105 C, and a 4-bit trim sets VREF within 0.3 % of 1.2 V.
+final value in under 5 us with CLK at 10 MHz and the default counts, so you can power it down between
+conversion bursts instead of keeping it alive through sleep. Once it has settled after EN falls, it draws a
+few nanoamperes at fast_hot. Right after a wake it draws far more, longest at 27 C and below, because clamp
+nodes of the error amplifier float while EN is low and keep a path from its output to AVSS on until they
+leak away. It runs from a 2.7 to 3.6 V analog supply and a 1.2 V logic supply over -40 to 105 C, and a
+4-bit trim sets VREF within 0.3 % of 1.2 V.
 
 Design
 ------
@@ -123,7 +126,8 @@ Operating conditions
      - 10 MHz
    * - Load on VREF
      - 
-     - 10-bit binary DAC of 20 fF units, 100 kS/s
+     - 10-bit binary DAC of 20 fF units, 100 kS/s in 12 cycles of a 1.2 MHz clock (2 to sample, then one
+       a bit)
      - 
 
 Electrical characteristics
@@ -160,7 +164,10 @@ Supply rejection from AVDD to VREF (psrr bench of the same run).
 .. image:: plot_burst.png
 
 VREF at each bit decision of the burst after READY, from its static value (burst bench of the same run).
-The grey lines are the specification's 0.5 mV.
+The grey lines are the specification's 0.5 mV. The 0.5 mV at the bit decisions holds for the DAC timing
+given under the operating conditions. A SAR with much shorter bit cycles fails it, because the buffer cannot
+restore VREF between decisions. These figures come from noiseless transients and leave out the reference's
+own device noise, which this datasheet does not give.
 
 Wake-up timing
 --------------
@@ -224,7 +231,9 @@ EN and READY
 CLK range
    Run CLK between 1 and 10 MHz. The counts are in CLK cycles, and READY comes at least 50 cycles after EN,
    which is 5 us at 10 MHz, the wake-up limit. A faster clock could raise READY before VREF has settled. A
-   slower clock lengthens the boost, which stops near vbg, and delays READY. CLK may stop while EN is low.
+   slower clock lengthens the boost, and VREF comes within 1 mV of its final value only after the boost
+   ends, so the 5 us wake-up fails at 1 MHz with the default counts. A slower clock also delays READY. CLK
+   may stop while EN is low.
 
 DVDD sequencing
    Lower EN before you remove DVDD. The up shifters draw no static current, so they cannot tell that DVDD has

@@ -2,9 +2,9 @@
 
 Leywake is a 1.2 V bandgap reference with its own buffer and a 100 pF on-chip decoupling capacitor, for the
 10-bit SAR ADC of a low-power microcontroller on IHP SG13G2. It wakes from all nodes at zero to within 1 mV
-of its final value in under 5 us, so the reference can be powered down between conversion bursts instead of
-being kept alive through sleep. It runs from a 2.7 to 3.6 V analog supply and a 1.2 V logic supply over
--40 to 105 C.
+of its final value in under 5 us with CLK at 10 MHz, so the reference can be powered down between
+conversion bursts instead of being kept alive through sleep. It runs from a 2.7 to 3.6 V analog supply and
+a 1.2 V logic supply over -40 to 105 C.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and the sequencer is synthesisable
 SystemVerilog that runs inside the whole-circuit transients through ngspice's d_cosim. The Brokaw core, its
@@ -132,11 +132,11 @@ row that is not met is listed in `signoff/pending`, which CI prints.
 | AVDD, AVSS | supply | 2.7 to 3.6 V | analog supply and ground |
 | DVDD | supply | 1.08 to 1.32 V | logic side of the level shifters |
 | EN | input | DVDD | high wakes the reference, low powers it down and resets the sequencer |
-| CLK | input | DVDD | sequencer clock, 1 to 10 MHz (10 MHz nominal), may stop while EN is low |
+| CLK | input | DVDD | sequencer clock, 1 to 10 MHz (10 MHz nominal; with the default counts the 5 us wake-up holds at 10 MHz and fails at 1 MHz), may stop while EN is low |
 | BOOST_CYCLES[3:0] | static input | DVDD | longest boost in CLK cycles, 0 disables the boost (default 8) |
 | READY_CYCLES[5:0] | static input | DVDD | CLK cycles from alive to READY (default 30) |
 | TRIM[3:0] | static input | DVDD | PTAT resistor trim, 1000 is the mid code |
-| VREF | output | 1.2 V | reference on 100 pF, drives the CDAC |
+| VREF | output | 1.2 V | reference on 100 pF, drives the CDAC at 100 kS/s in 12 cycles of a 1.2 MHz clock |
 | READY | output | DVDD | VREF may be converted against |
 
 The analog macro `leywake` (analog/leywake.sp) has the ports AVDD, AVSS, DVDD, EN, BOOST, TRIM0 to TRIM3,
